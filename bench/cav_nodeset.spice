@@ -6,4 +6,4 @@
 .nodeset v(xfix.xtop.xcore.xl)={vdd-0.35} v(xfix.xtop.xcore.bl)={vdd-0.35}
 .nodeset v(xfix.xtop.xcore.xd)={vdd-0.3} v(xfix.xtop.xcore.bd)={vdd-0.3}
 .nodeset v(xfix.xtop.xcore.xn)=0.33 v(xfix.xtop.xcore.bn)=0.33
-.nodeset v(xfix.xtop.xcore.ga)={vdd-0.9} v(xfix.xtop.xcore.gb)={vdd-0.9} v(xfix.xtop.xcore.gc)=0.7
+.nodeset v(xfix.xtop.ga)={vdd-0.9} v(xfix.xtop.gb)={vdd-0.9} v(xfix.xtop.gc)=0.7

@@ -1,4 +1,5 @@
 * Loop gain of every feedback loop by Tian's method, at the least and the greatest current
+.include spice/cav_core.spice
 .include bench/cav_top_open.spice
 .include bench/cav_sources.spice
 
@@ -31,7 +32,7 @@ IP_LEVEL_SHIFT 0 x_level_shift DC 0 AC 0
 * of light, low gain. With no light at all the operating point fails at slow_cold.
 .nodeset v(kl)=1.0 v(kd)=1.0 v(x_cathode_light)=1.65 v(x_cathode_dark)=1.6 v(glo)=1.65 v(gdo)=1.6
 .nodeset v(xip.s)=1.1 v(x_level_shift)=0.4 v(lso)=0.4 v(xip.x10o)={vdd-0.55}
-.nodeset v(xip.xl)={vdd-0.35} v(xip.bl)={vdd-0.35} v(xip.xd)={vdd-0.3} v(xip.bd)={vdd-0.3} v(xip.xn)=0.33 v(xip.bn)=0.33
+.nodeset v(xip.xcore.xl)={vdd-0.35} v(xip.xcore.bl)={vdd-0.35} v(xip.xcore.xd)={vdd-0.3} v(xip.xcore.bd)={vdd-0.3} v(xip.xcore.xn)=0.33 v(xip.xcore.bn)=0.33
 .nodeset v(x_eq_a)={vdd-0.9} v(gao)={vdd-0.9} v(x_eq_b)={vdd-0.9} v(gbo)={vdd-0.9} v(x_eq_c)=0.7 v(gco)=0.7
 
 .control

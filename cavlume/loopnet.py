@@ -1,9 +1,11 @@
 """Netlist of cav_top with every feedback loop opened for the loops bench.
 
 Run as `python3 -m cavlume.loopnet [OUT]`; it reads spice/ and writes bench/cav_top_open.spice
-unless told otherwise. cav_top is copied with cav_core flattened into it, and each loop's
-driving pin moved onto a net of its own, so the bench can probe the loop between the two
-without a second hand-written copy of the circuit.
+unless told otherwise. cav_top is copied with each loop's driving pin moved onto a net of
+its own, so the bench can probe the loop between the two without a second hand-written copy
+of the circuit. Levels named in FLATTEN are expanded one deep first; cav_core is not, since
+its equaliser outputs leave it on pins of their own and it must stay one instance for its
+extracted netlist to take its place.
 """
 
 import sys
@@ -14,16 +16,16 @@ SPICE = ROOT / "spice"
 OUT = ROOT / "bench" / "cav_top_open.spice"
 
 TOP = "cav_top"
-FLATTEN = ("cav_core",)
+FLATTEN = ()
 OPEN = "cav_top_open"
 
 # loop name: instance path and the port of its subcircuit that drives the loop
 LOOPS = {
     "cathode_light": ("XOTAL", "OUT"),
     "cathode_dark": ("XOTAD", "OUT"),
-    "eq_a": ("XCORE.XEQA", "OUT"),
-    "eq_b": ("XCORE.XEQB", "OUT"),
-    "eq_c": ("XCORE.XEQC", "OUT"),
+    "eq_a": ("XCORE", "OA"),
+    "eq_b": ("XCORE", "OB"),
+    "eq_c": ("XCORE", "OC"),
     "level_shift": ("XX10", "LSO"),
 }
 
@@ -141,16 +143,16 @@ def open_loops(flat, subckts, loops):
     return rows, pairs
 
 
-def render(spice_dir=SPICE, loops=None):
+def render(spice_dir=SPICE, loops=None, levels=FLATTEN):
     loops = LOOPS if loops is None else loops
     paths = sorted(Path(spice_dir).glob("*.spice"))
     if not paths:
         raise ValueError(f"{spice_dir}: no .spice files")
     subckts = read_subckts(paths)
-    for name in (TOP, *FLATTEN):
+    for name in (TOP, *levels):
         if name not in subckts:
             raise ValueError(f"{spice_dir}: no subcircuit {name}")
-    flat = flatten(TOP, subckts, FLATTEN)
+    flat = flatten(TOP, subckts, levels)
     for _, pins, sub, _ in flat:
         if sub in subckts and len(subckts[sub][0]) != len(pins):
             raise ValueError(f"{sub}: {len(pins)} pins for {len(subckts[sub][0])} ports")

@@ -51,20 +51,20 @@ XMKN5 KN4 IBPED KN5 VSS sg13_hv_nmos w=7.75u l=10u ; part of the W/L 0.097 stack
 XMKN6 KN5 IBPED KN6 VSS sg13_hv_nmos w=7.75u l=10u ; part of the W/L 0.097 stack
 XMKN7 KN6 IBPED KN7 VSS sg13_hv_nmos w=7.75u l=10u ; part of the W/L 0.097 stack
 XMKN8 KN7 IBPED VSS VSS sg13_hv_nmos w=7.75u l=10u ; part of the W/L 0.097 stack
-XMKD1 KAP KAP KD1 VDD sg13_hv_pmos w=5u l=10u ng=5 ; five units of W/L 0.05
+XMKD1 KAP KAP KD1 KD1 sg13_hv_pmos w=5u l=10u ng=5 ; five units of W/L 0.05, own well as in XMKO1 so the 5:1 holds
 XMKD2 KD1 KAP VDD VDD sg13_hv_pmos w=5u l=10u ng=5 ; lower half of the five-unit stack
-XMKO1 S KAP KO1 VDD sg13_hv_pmos w=1u l=10u ; one unit, 50 pA
+XMKO1 S KAP KO1 KO1 sg13_hv_pmos w=1u l=10u ; one unit, 50 pA; own well on its source, so no well-to-drain leakage into S
 XMKO2 KO1 KAP VDD VDD sg13_hv_pmos w=1u l=10u ; lower half of the unit
 
 * light P mirror, 2200 um2 per device
 XMML1 XL XL VDD VDD sg13_hv_pmos w=220u l=10u ng=22 ; input diode, W/L 22 keeps V_SG under 0.9 V at 1 uA
 XMML2 BL XL VDD VDD sg13_hv_pmos w=220u l=10u ng=22 ; output, drain held at XL by eq A
-XMMLC S GA BL VDD sg13_hv_pmos w=20u l=1u ng=2 ; W/L 20, wide enough for 1 uA, narrow enough to keep drain leakage into S small
+XMMLC S GA BL BL sg13_hv_pmos w=20u l=1u ng=2 ; W/L 20 for 1 uA; own well on BL removes 0.25 V of body effect and the well part of its GIDL
 
 * dark P mirror, same geometry as the light one
 XMMD1 XD XD VDD VDD sg13_hv_pmos w=220u l=10u ng=22 ; matches XMML1, dark input diode
 XMMD2 BD XD VDD VDD sg13_hv_pmos w=220u l=10u ng=22 ; matches XMML2, drain held at XD by eq B
-XMMDC XN GB BD VDD sg13_hv_pmos w=2u l=1u ; carries under 2 nA; narrow, since its drain sits 3 V below its well and leaks
+XMMDC XN GB BD BD sg13_hv_pmos w=2u l=1u ; under 2 nA; own well on BD, narrow since its drain sits near VSS
 
 * dark N flip, 2200 um2 per device as a stack of 5
 XMNI1 XN XN NI1 VSS sg13_hv_nmos w=48u l=9.2u ng=6 ; W/L near 1 keeps V_GS above 0.2 V at 250 pA hot

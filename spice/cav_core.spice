@@ -1,11 +1,13 @@
 * Drawn core: both mirror chains, node S and the three drain equalisers
-.subckt cav_core KL KD GL GD S IBEQ IBPED PD VDD VSS
+* Each equaliser output (OA, OB, OC) leaves on its own pin and meets its cascode gate
+* (GA, GB, GC) in the level above, so that the loops can be opened on the extracted core.
+.subckt cav_core KL KD GL GD S OA GA OB GB OC GC IBEQ IBPED PD VDD VSS
 XCH KL KD GL GD S XL BL GA XD BD GB XN BN GC IBPED PD VDD VSS cav_chains
 
 * drain equalisers
-XEQA XL BL GA IBEQ VDD VSS cav_eqn
-XEQB XD BD GB IBEQ VDD VSS cav_eqn
-XEQC XN BN GC IBEQ VDD VSS cav_eqp
+XEQA XL BL OA IBEQ VDD VSS cav_eqn
+XEQB XD BD OB IBEQ VDD VSS cav_eqn
+XEQC XN BN OC IBEQ VDD VSS cav_eqp
 
 * estimated wire loads
 XWXL XL VSS cparasitic c=15f

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff netlists tools clean
+.PHONY: all sim test pytest signoff netlists nodesets crossings tools clean
 
 all: test
 
@@ -28,6 +28,26 @@ signoff: tools
 # committed generated netlists; pytest fails while they are stale
 netlists:
 	$(PYTHON) -m cavlume.loopnet
+
+# committed starting guesses, from the op_guess bench at three supplies; rerun after a circuit change
+nodesets: tools
+	$(PYTHON) -m cavlume.nodesets
+
+# each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
+CROSSING_BENCHES := block_ota block_eq block_bias block_path
+CROSSING_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+	@grep -H -e "=" -e "missed" -e "not measured" -e "rror" $^ | grep -v "^.*: *$$" || true
+
+build/crossings/%.log: tools
+	@mkdir -p build/crossings
+	@rm -f $@.part
+	@for corner in $(CROSSING_CORNERS); do \
+		echo "== $* $$corner" >> $@.part; \
+		$(SIGNOFF) sim bench/crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1 \
+			|| echo "== $* $$corner: signoff sim exit $$?" >> $@.part; \
+	done
+	@mv $@.part $@
 
 tools:
 	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \

@@ -13,11 +13,14 @@ BLIGHT K A I = 1e-9 * v(L)
 
 * IBIAS source
 * A kit PMOS on VDD whose gate is mirrored through a resistor from a reference diode on
-* its own rail (a plain resistor: the kit's rppd stalls the time step at GS edges), so that only the output current counts in I(VDD). When the IP opens its
-* input, the drain rises to VDD and the current falls to leakage.
-.subckt cav_ibias_source OUT VDD VREFRAIL VSS ibias=1u
+* its own rail (a plain resistor: the kit's rppd stalls the time step at GS edges), so
+* that only the output current counts in I(VDD). The rail follows VDD, as the supply of
+* a real current reference would, so a supply step does not become a bias step. When the
+* IP opens its input, the drain rises to VDD and the current falls to leakage. The
+* reference current steps by the fraction step at time tstep.
+.subckt cav_ibias_source OUT VDD VREFRAIL VSS ibias=1u step=0 tstep=1
 XMREF GREF GREF VREFRAIL VREFRAIL sg13_hv_pmos w=4u l=2u ; reference diode at 1 uA
-IREF GREF VSS {ibias}
+IREF GREF VSS PWL(0 {ibias} {tstep} {ibias} {tstep + 1u} {ibias * (1 + step)})
 RG GREF GOUT 14k
 XMOUT OUT GOUT VDD VDD sg13_hv_pmos w=4u l=2u ; output device, same as the reference
 .ends cav_ibias_source
@@ -25,19 +28,21 @@ XMOUT OUT GOUT VDD VDD sg13_hv_pmos w=4u l=2u ; output device, same as the refer
 * Surroundings of the IP: both photodiodes, VREF through 10 kOhm, IBIAS, GS through 1 kOhm
 * and the 100 kOhm load. LIGHT is the photocurrent in nA on the light diode.
 .subckt cav_surround KL KD VREF IBIAS GS2 GS1 IOUT VDD VSS LIGHT GS2D GS1D idark70=500p
++ ibias_step=0 ibias_tstep=1
 XPDL KL VSS LIGHT cav_photodiode idark70={idark70}
 XPDD KD VSS VSS cav_photodiode idark70={idark70}
 VREFS REFS VSS 1.0
 RREF REFS VREF 10k
-VRAIL RAIL VSS {vdd}
-XIB IBIAS VDD RAIL VSS cav_ibias_source
+ERAIL RAIL VSS VDD VSS 1
+XIB IBIAS VDD RAIL VSS cav_ibias_source step={ibias_step} tstep={ibias_tstep}
 RGS2 GS2D GS2 1k
 RGS1 GS1D GS1 1k
 RLOAD IOUT VSS 100k
 .ends cav_surround
 
 * Fixture: the IP in its surroundings
-.subckt cav_fixture VDD VSS LIGHT GS2D GS1D IOUT idark70=500p
+.subckt cav_fixture VDD VSS LIGHT GS2D GS1D IOUT idark70=500p ibias_step=0 ibias_tstep=1
 XTOP KL KD VREF IBIAS GS2 GS1 IOUT VDD VSS cav_top
 XSUR KL KD VREF IBIAS GS2 GS1 IOUT VDD VSS LIGHT GS2D GS1D cav_surround idark70={idark70}
++ ibias_step={ibias_step} ibias_tstep={ibias_tstep}
 .ends cav_fixture

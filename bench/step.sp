@@ -13,8 +13,17 @@ XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p
 
 .control
 set num_threads=1
-save v(iout)
+* ngspice's transient fallback leaves the IP at the start of a wake-up, so it is off
+optran 1 1 1 0 10u 0
+save v(iout) v(xfix.kl) v(xfix.kd)
 tran 1u 40m 0 5u
+
+* no figure from a start with a cathode loop off
+let cathode_error = max(abs(v(xfix.kl)[0] - 1.0), abs(v(xfix.kd)[0] - 1.0))
+if cathode_error > 0.05
+  echo "operating point with a cathode loop off"
+  quit
+end
 let iout = v(iout) / 100k
 wrdata step_tran.txt iout
 

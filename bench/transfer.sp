@@ -14,6 +14,15 @@ XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p
 * because the operating point at the least light fails at slow_cold
 .control
 set num_threads=1
+* ngspice's transient fallback leaves the IP at the start of a wake-up, so it is off
+optran 1 1 1 0 10u 0
+op
+* no figure from a fallback or with a cathode loop off
+let cathode_error = max(abs(v(xfix.kl) - 1.0), abs(v(xfix.kd) - 1.0))
+if cathode_error > 0.05
+  echo "operating point with a cathode loop off"
+  quit
+end
 save v(iout) v(vdd)
 dc vlight 9.91 0.01 -0.1
 let iout = v(iout) / 100k

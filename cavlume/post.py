@@ -33,8 +33,8 @@ STEP = {"rise": (2e-3, 6e-3), "fall": (6e-3, 16e-3), "overload_release": (18e-3,
 # Windows of bench/power.sp, in seconds.
 POWER = {"off_dark": (1.5e-3, 2e-3), "off_light": (3.5e-3, 4e-3), "dark": (14e-3, 15e-3)}
 
-# Windows of bench/supply.sp, in seconds.
-SUPPLY = {"before": (1.5e-3, 2e-3), "after": (2e-3, 8e-3)}
+# Windows of bench/supply.sp, in seconds; both steps come at 2 ms.
+SUPPLY = {"before": (1.5e-3, 2e-3), "after": (2e-3, 8e-3), "settled": (7e-3, 8e-3)}
 
 LOOPS = ["cathode_light", "cathode_dark", "eq_a", "eq_b", "eq_c", "level_shift"]
 LOOP_CASES = ["least", "greatest"]
@@ -176,16 +176,24 @@ def power(folder):
 
 
 def _supply_shift(data):
+    """Largest excursion after the step, and the signed shift in the last millisecond, in %."""
     t, iout = data["x"], data["iout"]
     before = window_mean(t, iout, *SUPPLY["before"])
+    if before == 0:
+        raise ValueError("output before the step is zero, so no relative shift exists")
     _, after = window(t, iout, *SUPPLY["after"])
-    return 100.0 * float(np.max(np.abs(after - before))) / abs(before)
+    settled = window_mean(t, iout, *SUPPLY["settled"])
+    return (100.0 * float(np.max(np.abs(after - before))) / abs(before),
+            100.0 * (settled - before) / abs(before))
 
 
 def supply(folder):
-    shift = _supply_shift(read_wrdata(folder / "supply_tran.txt", ["iout"]))
-    tight = _supply_shift(read_wrdata(folder / "supply_tight.txt", ["iout"]))
-    return {"output_shift_pct": shift, "gmin_shift_pct": abs(tight - shift)}
+    shift, settled = _supply_shift(read_wrdata(folder / "supply_tran.txt", ["iout"]))
+    bias_shift, bias_settled = _supply_shift(read_wrdata(folder / "supply_bias.txt", ["iout"]))
+    tight, _ = _supply_shift(read_wrdata(folder / "supply_tight.txt", ["iout"]))
+    return {"output_shift_pct": shift, "output_settled_pct": settled,
+            "bias_shift_pct": bias_shift, "bias_settled_pct": bias_settled,
+            "gmin_shift_pct": abs(tight - shift)}
 
 
 BENCHES = {"dark": dark, "system": system, "transfer": transfer, "step": step, "loops": loops,

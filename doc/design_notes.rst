@@ -20,13 +20,15 @@ of removing it (IOUT read +5 % at 1 nA in high gain, and 50 nA with no input). T
 stage already sinks the keep-alive from the array input, so the return must source it.
 It is now a PMOS copy into IN from a ten-unit diode on the array rail.
 
-Drain leakage of wide PMOS cascodes
------------------------------------
+Gate-induced drain leakage of wide PMOS cascodes
+------------------------------------------------
 At fast_hot the dark-chain cascode (80 um wide, drain at 0.26 V, well at 3.6 V) added
 245 pA to the N flip input, and the light cascode 30 pA to S, so the residual read
--215 pA. The kit's hv PMOS drain leaks about 8 pA per um of width at 3.6 V of reverse bias
-and 70 C. Cascodes facing low nodes are now narrow (2 um in the dark chain, 20 um in the
-light chain, 40 um in each array segment).
+-215 pA. The kit's hv PMOS leaks by gate-induced drain leakage (GIDL), about 8 pA per um
+of width at 70 C when its gate and its well both sit about 3 V or more above its drain;
+the junction part is only about 0.1 pA per um. Cascodes facing low nodes are now narrow
+(2 um in the dark chain, 20 um in the light chain), and the chain cascodes sit in their
+own wells tied to their sources, which removes the well part.
 
 Keep-alive from a narrow device
 -------------------------------
@@ -60,11 +62,10 @@ Time steps that collapse
 ------------------------
 Transients stopped with "timestep too small" at the GS edges (on the mode decode's input
 inverter) and at wake-up (on the photodiode junction). The kit's rppd in the bench IBIAS
-source did the same. We set chgtol = 1e-17 and rshunt = 1e15 (1 fA per volt on each node,
-well under the picoamperes that matter) in the sign-off options, keep Gear integration
-with a 2 us step cap, and use a plain resistor in the bench source. Benches that start in
-power-down ramp VDD from 0 V with no operating point, since a powered-down IP is held
-only by leakage and its operating point often fails.
+source did the same. We set chgtol = 1e-17 in the sign-off options, keep Gear
+integration with a 2 us step cap, and use a plain resistor in the bench source (no rshunt
+is set). Benches that start in power-down ramp VDD from 0 V with no operating point,
+since a powered-down IP is held only by leakage and its operating point often fails.
 
 Node S after power-down
 -----------------------

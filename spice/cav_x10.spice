@@ -17,7 +17,7 @@ XMLT IBLS IBLS LSB VSS sg13_hv_nmos w=2u l=2u ; stacked diode, 100 nA
 XMLU IBLS PD VSS VSS sg13_hv_nmos w=1u l=0.5u ; power-down clamp
 
 * power-down clamp of S
-* Drain leakage at fast_hot lifts a floating S, and the follower then conducts into the
+* Leakage at fast_hot lifts a floating S, and the follower then conducts into the
 * clamped x10 gates (60 uA seen); S is held at VSS instead and precharged on wake-up.
 XMSC S PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; long and narrow, its off leakage lands on S
 

@@ -248,7 +248,30 @@ def test_supply_shift(tmp_path):
     iout = np.where((t > 2.5e-3) & (t < 3e-3), 1.02e-6, 1e-6)
     for name in ("supply_tran.txt", "supply_tight.txt"):
         _write(tmp_path / name, t, iout)
-    assert post.supply(tmp_path)["output_shift_pct"] == pytest.approx(2.0, rel=1e-6)
+    # bias step: a lasting 4 % fall, with a 6 % dip first
+    bias = np.where(t <= 2e-3, 1e-6, np.where(t < 2.2e-3, 0.94e-6, 0.96e-6))
+    _write(tmp_path / "supply_bias.txt", t, bias)
+    figures = post.supply(tmp_path)
+    assert figures["output_shift_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["output_settled_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["bias_shift_pct"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["bias_settled_pct"] == pytest.approx(-4.0, rel=1e-6)
+
+
+def test_supply_missing_bias_run_fails(tmp_path):
+    t = np.linspace(0, 8e-3, 8001)
+    for name in ("supply_tran.txt", "supply_tight.txt"):
+        _write(tmp_path / name, t, np.full_like(t, 1e-6))
+    with pytest.raises(ValueError, match="supply_bias.txt"):
+        post.supply(tmp_path)
+
+
+def test_supply_zero_output_fails(tmp_path):
+    t = np.linspace(0, 8e-3, 8001)
+    for name in ("supply_tran.txt", "supply_tight.txt", "supply_bias.txt"):
+        _write(tmp_path / name, t, np.zeros_like(t))
+    with pytest.raises(ValueError, match="zero"):
+        post.supply(tmp_path)
 
 
 def test_main_unknown_bench():

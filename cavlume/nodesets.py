@@ -1,0 +1,155 @@
+"""Starting guesses for the benches' operating points, one set for each supply.
+
+Run as `python3 -m cavlume.nodesets` (or `make nodesets`). It runs the op_guess bench at
+slow_cold, typical and fast_hot with `signoff sim`, and writes bench/cav_nodeset.spice for
+the benches whose fixture is XFIX and bench/cav_nodeset_open.spice for the loops bench.
+Each node's guess is chosen by {vdd} in the deck; slow_hot shares slow_cold's supply and
+guesses, from which Newton still converges in a few seconds.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/cavlume.toml"
+BENCH = "op_guess"
+CORNERS = {"slow_cold": 3.0, "typical": 3.3, "fast_hot": 3.6}
+FIXTURE_OUT = ROOT / "bench" / "cav_nodeset.spice"
+OPEN_OUT = ROOT / "bench" / "cav_nodeset_open.spice"
+LOOPS_DECK = ROOT / "bench" / "loops.sp"
+OPEN_NETLIST = ROOT / "bench" / "cav_top_open.spice"
+TOP_PORTS = ["KL", "KD", "VREF", "IBIAS", "GS2", "GS1", "IOUT", "VDD", "VSS"]
+
+_IC = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def parse_ic(text, source="op_nodes.ic"):
+    """Node voltages of an ngspice wrnodev file: name (lower case) to volts."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = _IC.match(line.strip())
+        if not match:
+            raise ValueError(f"{source}:{number}: not a node voltage: {line}")
+        name, value = match.group(1).lower(), match.group(2)
+        try:
+            volts = float(value)
+        except ValueError:
+            raise ValueError(f"{source}:{number}: {value} is not a number") from None
+        if name in values:
+            raise ValueError(f"{source}:{number}: node {name} given twice")
+        values[name] = volts
+    if not values:
+        raise ValueError(f"{source}: no node voltages")
+    return values
+
+
+def choose_by_supply(by_vdd):
+    """Expression that picks the value of the nearest supply, {vdd < a ? x : ...}."""
+    supplies = sorted(by_vdd)
+    if len(supplies) < 2:
+        raise ValueError("guesses need at least two supplies")
+    expression = f"{by_vdd[supplies[-1]]:.4f}"
+    for lower, upper in reversed(list(zip(supplies, supplies[1:]))):
+        expression = f"vdd < {(lower + upper) / 2:.3g} ? {by_vdd[lower]:.4f} : {expression}"
+    return "{" + expression + "}"
+
+
+def guesses(corner_values, rename):
+    """Nodeset lines for every node that rename maps, with the same nodes at every supply."""
+    names = [set(values) for values in corner_values.values()]
+    if any(found != names[0] for found in names):
+        differ = sorted(set.union(*names) - set.intersection(*names))
+        raise ValueError(f"the corners have different nodes: {differ[:5]}")
+    lines = []
+    for name in sorted(names[0]):
+        for target in rename(name):
+            by_vdd = {vdd: values[name] for vdd, values in corner_values.items()}
+            lines.append(f".nodeset v({target})={choose_by_supply(by_vdd)}")
+    return lines
+
+
+def fixture_names(name):
+    """Nodes of the fixture XFIX: every node inside it."""
+    return [name] if name.startswith("xfix.") and "#" not in name else []
+
+
+def open_renamer(deck_text, netlist_text):
+    """Maps fixture nodes onto the loops bench, from its XIP line and cav_top_open's ports."""
+    ports = None
+    for line in netlist_text.splitlines():
+        if line.lower().startswith(".subckt cav_top_open"):
+            ports = line.split()[2:]
+    if ports is None:
+        raise ValueError("no .subckt cav_top_open in the open netlist")
+    joined = re.sub(r"\n\+", " ", deck_text)
+    instance = [line.split() for line in joined.splitlines() if line.upper().startswith("XIP ")]
+    if len(instance) != 1 or instance[0][-1].lower() != "cav_top_open":
+        raise ValueError("the loops bench has no single XIP instance of cav_top_open")
+    pins = instance[0][1:-1]
+    if len(pins) != len(ports):
+        raise ValueError(f"XIP has {len(pins)} pins for {len(ports)} ports")
+    by_port = {}
+    for port, pin in zip(ports, pins):
+        base = port[:-4] if port.endswith("_DRV") else port
+        by_port.setdefault(base.lower(), []).append(pin.lower())
+
+    def rename(name):
+        if not fixture_names(name):
+            return []
+        inner = name[len("xfix."):]
+        if inner.startswith("xtop."):
+            net = inner[len("xtop."):]
+            if net in by_port:
+                return [pin for pin in by_port[net] if pin != "0"]
+            return [f"xip.{net}"]
+        if inner.startswith("xsur."):
+            return [inner]
+        if inner.upper() in TOP_PORTS:
+            return [pin for pin in by_port[inner] if pin != "0"]
+        raise ValueError(f"fixture node {name} has no place in the loops bench")
+
+    return rename
+
+
+def render(corner_values, rename, title):
+    header = [
+        f"* {title}",
+        "* Generated by `python3 -m cavlume.nodesets` from the op_guess bench at "
+        + ", ".join(f"{corner} ({vdd} V)" for corner, vdd in CORNERS.items()) + "; do not edit.",
+    ]
+    return "\n".join(header + guesses(corner_values, rename)) + "\n"
+
+
+def run_corner(corner):
+    """Runs op_guess at one corner and returns its node voltages."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ValueError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    found = sorted((ROOT / "build" / "signoff" / f"cavlume.sim.{BENCH}").glob(f"spec/{BENCH}/{corner}*/op_nodes.ic"))
+    if len(found) != 1:
+        raise ValueError(f"{BENCH} at {corner}: expected one op_nodes.ic, found {len(found)}")
+    return parse_ic(found[0].read_text(), str(found[0]))
+
+
+def main(argv):
+    try:
+        corner_values = {vdd: run_corner(corner) for corner, vdd in CORNERS.items()}
+        fixture = render(corner_values, fixture_names,
+                         "Starting guesses for benches whose fixture is XFIX, by supply")
+        opened = render(corner_values, open_renamer(LOOPS_DECK.read_text(), OPEN_NETLIST.read_text()),
+                        "Starting guesses for the loops bench, by supply")
+    except (OSError, ValueError) as error:
+        print(f"cavlume.nodesets: {error}", file=sys.stderr)
+        return 1
+    FIXTURE_OUT.write_text(fixture)
+    OPEN_OUT.write_text(opened)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -27,9 +27,9 @@ end
 let iout = v(iout) / 100k
 wrdata step_tran.txt iout
 
-* same run at gmin and abstol 100 times tighter
+* the rising step again at gmin and abstol 100 times tighter
 option gmin=1e-17 abstol=1e-17
-tran 1u 40m 0 5u
+tran 1u 6m 0 5u
 let iout = v(iout) / 100k
 wrdata step_tight.txt iout
 .endc

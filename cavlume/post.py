@@ -127,11 +127,14 @@ def transfer(folder):
     return figures
 
 
-def _step_figures(data):
+STEP_FIGURES = {"settle_ms": "rise", "fall_settle_ms": "fall", "overload_ms": "overload_release"}
+
+
+def _step_figures(data, names=tuple(STEP_FIGURES)):
     t, iout = data["x"], data["iout"]
     figures = {}
-    for name, (start, stop) in [("settle_ms", STEP["rise"]), ("fall_settle_ms", STEP["fall"]),
-                                ("overload_ms", STEP["overload_release"])]:
+    for name in names:
+        start, stop = STEP[STEP_FIGURES[name]]
         span_t, span_i = window(t, iout, start - 0.1e-3, stop)
         figures[name] = 1e3 * settle_time(span_t, span_i, start)
     return figures
@@ -139,7 +142,8 @@ def _step_figures(data):
 
 def step(folder):
     figures = _step_figures(read_wrdata(folder / "step_tran.txt", ["iout"]))
-    tight = _step_figures(read_wrdata(folder / "step_tight.txt", ["iout"]))
+    # the tight rerun covers the rising step alone
+    tight = _step_figures(read_wrdata(folder / "step_tight.txt", ["iout"]), ("settle_ms",))
     figures["gmin_shift_ms"] = abs(tight["settle_ms"] - figures["settle_ms"])
     return figures
 

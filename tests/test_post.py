@@ -187,7 +187,9 @@ def _step_folder(folder, taus):
         level = light[inside][-1]
     iout = 1000 * light
     _write(folder / "step_tran.txt", t, iout)
-    _write(folder / "step_tight.txt", t, iout)
+    # the tight rerun stops at 6 ms, after the rising step
+    short = t <= 6e-3
+    _write(folder / "step_tight.txt", t[short], iout[short])
 
 
 @pytest.mark.parametrize("taus", [(0.1e-3, 0.3e-3, 0.5e-3), (0.3e-3, 0.1e-3, 0.2e-3)])
@@ -198,6 +200,15 @@ def test_step_times(tmp_path, taus):
     assert figures["settle_ms"] == pytest.approx(1e3 * taus[0] * np.log(90), rel=0.02)
     assert figures["fall_settle_ms"] == pytest.approx(1e3 * taus[1] * np.log(900), rel=0.02)
     assert figures["overload_ms"] == pytest.approx(1e3 * taus[2] * np.log(1999 / 0.01), rel=0.02)
+
+
+def test_step_gmin_shift_from_the_short_rerun(tmp_path):
+    _step_folder(tmp_path, (0.1e-3, 0.3e-3, 0.5e-3))
+    t = np.linspace(0, 6e-3, 12001)
+    slower = 1e-9 * np.where(t < 2e-3, 1.0, 10.0 - 9.0 * np.exp(-(t - 2e-3) / 0.2e-3))
+    _write(tmp_path / "step_tight.txt", t, 1000 * slower)
+    figures = post.step(tmp_path)
+    assert figures["gmin_shift_ms"] == pytest.approx(1e3 * 0.1e-3 * np.log(90), rel=0.03)
 
 
 def test_step_unsettled_fails(tmp_path):

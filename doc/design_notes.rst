@@ -122,3 +122,28 @@ corners, and its output is still outside the 1 % band at the end of the 4 ms win
 (row ``settling``, open). This one run sets the length of CI (32 to 35 minutes in our
 clean-clone runs, over the 30-minute aim). The cause of the slow cold step has not been
 traced yet, and it is not fixed.
+
+Bench bias source on a fixed rail
+---------------------------------
+The bench IBIAS source had its reference diode on a fixed rail and its output device on
+VDD, so a 100 mV supply step raised the bias from 1.0 to 2.2 uA and the supply bench read
+58.5 % at typical. A current reference follows its own supply, so the bench rail now
+follows VDD (a unity follower in the bench, outside the IP), and its reference current
+still stays out of I(VDD). The supply bench now reads 6.36 % at typical and 6.98 % at
+slow_cold, and a 10 % IBIAS step alone moves the output by 5.38 % at its peak and by
+0.03 % after 5 ms (``supply``, typical and slow_cold, schematic). Both are short spikes
+during the edge, so the stretch row stays open.
+
+Operating points at slow_cold
+-----------------------------
+At slow_cold Newton missed the working point from the typical-centred guesses, ngspice
+fell back to its transient operating point, which for this IP is the start of a wake-up,
+and the step bench spent 23 minutes replaying it with no figure worth reading. Every
+bench that solves an operating point now turns that fallback off (``optran 1 1 1 0 10u
+0``) and prints no figure unless both cathodes sit within 50 mV of VREF. The starting
+guesses cover every node and follow the supply: ``make nodesets`` runs the op_guess bench
+at slow_cold, typical and fast_hot and writes bench/cav_nodeset.spice and its copy for
+the loops bench, each value chosen by {vdd} in the deck. From those guesses Newton
+converges in about 2 s at the corner they came from and about 7 s at the other
+temperature, against 26 to 45 s of gmin stepping before. The step bench then settles in
+0.588 ms at slow_cold (``step``, slow_cold, schematic).

@@ -152,7 +152,7 @@ def wide_spacing(layout, top, rule):
 def measure(path):
     """Figures of both rules, and the names of the broken ones."""
     layout, top = read_top(path)
-    figures, broken = {}, []
+    figures, broken, unreached = {}, [], []
     worst, area = lu_b(layout, top)
     figures["lu_b_worst_um"] = worst
     figures["lu_b_nplus_um2"] = area
@@ -162,11 +162,13 @@ def measure(path):
     for rule in WIDE_RULES:
         least = wide_spacing(layout, top, rule)
         reach = rule.space_um + SEARCH_UM
+        if least is None:
+            unreached.append(rule.name)
         figures[f"{rule.name}_space_um"] = reach if least is None else least
         figures[f"{rule.name}_margin_um"] = (reach if least is None else least) - rule.space_um
         if least is not None and least < rule.space_um - 1e-9:
             broken.append(rule.name)
-    return figures, broken
+    return figures, broken, unreached
 
 
 def main(argv):
@@ -174,13 +176,14 @@ def main(argv):
         print("usage: python3 -m cavlume.kitrules LAYOUT.gds", file=sys.stderr)
         return 2
     try:
-        figures, broken = measure(argv[1])
+        figures, broken, unreached = measure(argv[1])
     except ValueError as error:
         print(f"cavlume.kitrules: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"# wide rules with no wide line in reach print the search distance ({SEARCH_UM} um past the rule)")
+        rule = name.rsplit("_", 2)[0]
+        note = f"  (no pair within {SEARCH_UM} um past the rule)" if rule in unreached else ""
+        print(f"{name} = {value:.4g}{note}")
     if broken:
         print(f"broken: {' '.join(broken)}")
         return 1

@@ -9,15 +9,4 @@ XEQA XL BL OA IBEQ VDD VSS cav_eqn
 XEQB XD BD OB IBEQ VDD VSS cav_eqn
 XEQC XN BN OC IBEQ VDD VSS cav_eqp
 
-* estimated wire loads
-XWXL XL VSS cparasitic c=15f
-XWBL BL VSS cparasitic c=15f
-XWGA GA VSS cparasitic c=10f
-XWXD XD VSS cparasitic c=15f
-XWBD BD VSS cparasitic c=15f
-XWGB GB VSS cparasitic c=10f
-XWXN XN VSS cparasitic c=15f
-XWBN BN VSS cparasitic c=15f
-XWGC GC VSS cparasitic c=10f
-XWEQ IBEQ VSS cparasitic c=20f
 .ends cav_core

@@ -261,7 +261,8 @@ for ri, (kind, groups) in enumerate(ROWS):
             items.append(("mos", x, spec, u))
             x += spec[6] + 0.68 + ACT_GAP
         x -= ACT_GAP
-        items.append(("end", x, gx0, well))
+        gw = max(it[2][5] for it in items if it[0] == "mos" and it[1] >= gx0)
+        items.append(("end", x, gx0, well, gw))
     placed.append(items)
 
 # units of each device must add up to its fingers
@@ -360,8 +361,6 @@ x_spines = -2.0 - (len(cols) - 1) * SPINE_P
 for ri, items in enumerate(placed):
     kind = ROWS[ri][0]
     y0 = row_base[ri]
-    wmax = max(it[2][5] for it in items if it[0] == "mos")
-    ty = y0 + wmax + TAP_GAP
     for it in items:
         if it[0] == "mos":
             x = it[1]
@@ -378,7 +377,8 @@ for ri, items in enumerate(placed):
                 box(L_M1, sx - STRIP / 2, yt - 0.25, sx + STRIP / 2, ytop)
                 sq(L_V1, sx, yt, 0.19)
         elif it[0] == "end":
-            x1, gx0, well = it[1], it[2], it[3]
+            x1, gx0, well, gw = it[1:]
+            ty = y0 + gw + TAP_GAP  # tie just above the group's widest unit
             tap = "ntap1" if kind == "p" else "ptap1"
             place(tap, {"w": fmt(x1 - gx0), "l": fmt(TAP_L[kind])}, gx0, ty)
             sx = gx0 + 0.38
@@ -386,7 +386,11 @@ for ri, items in enumerate(placed):
             box(L_M1, sx - STRIP / 2, yt - 0.25, sx + STRIP / 2, ty + 0.5)
             sq(L_V1, sx, yt, 0.19)
             if kind == "p":
-                box(L_NWELL, gx0 - 0.62, y0 - 0.62, x1 + 0.62, ty + TAP_L[kind] + 0.62)
+                nw = (gx0 - 0.62, y0 - 0.62, x1 + 0.62, ty + TAP_L[kind] + 0.62)
+                box(L_NWELL, *nw)
+                if well != "VDD":
+                    a, b = nw[2] - nw[0], nw[3] - nw[1]
+                    print("own well %s: %.1f x %.1f um" % (well, a, b))
 
 # capacitors: bottom plate on Metal5, top plate on TopMetal1, both down to a track
 

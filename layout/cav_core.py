@@ -114,8 +114,9 @@ dev("CN2B", "n", "CNL2", "CD1", "VSS", "VSS", 10, 10)
 CAPS = [("OA", "VDD", 62, 1), ("OB", "VDD", 62, 5), ("OC", "VSS", 62, 9)]
 
 # ---------------------------------------------------------------------------
-# Placement table, bottom row first. A row is a list of groups (one well or one
-# substrate stretch each, with its tie); a group lists unit names, "-" for a dummy.
+# Placement table, bottom row first. A row is a list of groups, one well or one
+# substrate stretch each with its tie on the well its devices name; a group lists
+# unit names, "-" for a dummy.
 # A name stands for one finger of that device; a device appears as often as it
 # has fingers.
 
@@ -158,26 +159,25 @@ def flip_row(k):
     return ["-"] + [a, b, b, a] * 3 + ["-"]
 
 
-ROWS = []  # (kind, [groups]); a group is (well net, [units])
-ROWS.append(("n", [("VSS", ["FL", "CKL", "PRC", "NOC", "NOC", "NOC", "NOC", "CKD", "FD"])]))
+ROWS = []  # (kind, [groups]); a group is a list of units sharing one well or substrate
+ROWS.append(("n", [["FL", "CKL", "PRC", "NOC", "NOC", "NOC", "NOC", "CKD", "FD"]]))
 for k in range(1, 6):
-    ROWS.append(("n", [("VSS", flip_row(k))]))
+    ROWS.append(("n", [flip_row(k)]))
 for k in range(1, 9):
-    ROWS.append(("n", [("VSS", pedestal_row(k))]))
-ROWS.append(("n", [("VSS", ["-", "ANB", "AT", "BT", "BNB", "-", "CN1A", "CN2A", "CN2B", "CN1B", "-"])]))
+    ROWS.append(("n", [pedestal_row(k)]))
+ROWS.append(("n", [["-", "ANB", "AT", "BT", "BNB", "-", "CN1A", "CN2A", "CN2B", "CN1B", "-"]]))
 for e in "AB":
     for r in pair_rows(e + "I1", e + "I2"):
-        ROWS.append(("n", [("VSS", r)]))
+        ROWS.append(("n", [r]))
 for r in pair_rows("CI1", "CI2"):
-    ROWS.append(("p", [("VDD", r)]))
-ROWS.append(("p", [("VDD", ["-", "AIB", "AIB", "AB", "AIB", "AIB", "BIB", "BIB", "BB", "BIB", "BIB",
-                            "CIB", "CIB", "CT", "CIB", "CIB", "-",
-                            "KD2", "KD2", "KD2", "KO2", "KD2", "KD2", "-"])]))
-ROWS.append(("p", [("VDD", ["-", "AP1", "AP2", "-", "BP2", "BP1", "-"])]))
-ROWS.append(("p", [("BL", ["MLC", "MLC"]), ("BD", ["MDC"]), ("KO1", ["KO1"]),
-                   ("KD1", ["KD1"] * 5)]))
+    ROWS.append(("p", [r]))
+ROWS.append(("p", [["-", "AIB", "AIB", "AB", "AIB", "AIB", "BIB", "BIB", "BB", "BIB", "BIB",
+                    "CIB", "CIB", "CT", "CIB", "CIB", "-",
+                    "KD2", "KD2", "KD2", "KO2", "KD2", "KD2", "-"]]))
+ROWS.append(("p", [["-", "AP1", "AP2", "-", "BP2", "BP1", "-"]]))
+ROWS.append(("p", [["MLC", "MLC"], ["MDC"], ["KO1"], ["KD1"] * 5]))
 for r in mirror_rows():
-    ROWS.append(("p", [("VDD", r)]))
+    ROWS.append(("p", [r]))
 
 # ---------------------------------------------------------------------------
 # Geometry (um)
@@ -244,7 +244,11 @@ placed = []     # per row: list of (x, unit or tie)
 for ri, (kind, groups) in enumerate(ROWS):
     x = 0.0
     items = []
-    for gi, (well, units) in enumerate(groups):
+    for gi, units in enumerate(groups):
+        # the group's tie: the well its devices name, the rail for NMOS and dummies
+        wells = {DEV[u][4] for u in units if u != "-"}
+        assert len(wells) == 1, (ri, wells)
+        well = wells.pop()
         if gi:
             x += GROUP_GAP
         gx0 = x

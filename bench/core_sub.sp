@@ -1,4 +1,7 @@
 * Subtraction error of the core at S: 500 pA dark on both cathodes, 1 nA of light
+* The cathode OTAs and the x10 stage are the bench's surroundings, as schematics.
+.include spice/cav_ota.spice
+.include spice/cav_x10.spice
 .include bench/cav_sources.spice
 
 VDD vdd 0 {vdd}
@@ -40,6 +43,19 @@ XMD G G VDD VDD sg13_hv_pmos w=1u l=10u ; reference diode
 XMO OUT G VDD VDD sg13_hv_pmos w=1u l=10u ; output, same unit
 .ends core_source
 
+* Own NWells of the core to the substrate, which the extraction leaves out: the kit's
+* NWell and buried layer to substrate diode (ddnwpsub, the outer junction of isolbox)
+* stands in, at the sizes that layout/cav_core.py prints, each at VDD (they sit 0.3 to
+* 1 V lower). Kept apart from the core, they only estimate.
+VWBL wbl 0 dc {vdd} ac 1
+VWBD wbd 0 dc {vdd} ac 1
+VWKO wko1 0 dc {vdd} ac 1
+VWKD wkd1 0 dc {vdd} ac 1
+XJBL wbl 0 ddnwpsub w=6.8u l=13.2u ; light cascode well, XMMLC
+XJBD wbd 0 ddnwpsub w=4.1u l=5.2u ; dark cascode well, XMMDC
+XJKO wko1 0 ddnwpsub w=13.1u l=4.2u ; keep-alive output well, XMKO1
+XJKD wkd1 0 ddnwpsub w=59.8u l=4.2u ; keep-alive diode well, XMKD1
+
 * starting guesses of the working state
 .nodeset v(kl)=1.0 v(kd)=1.0 v(gl)=1.65 v(gd)=1.6 v(s)=1.1 v(sx)=1.1 v(g10)=0.4
 .nodeset v(xcore.xl)={vdd-0.35} v(xcore.bl)={vdd-0.35} v(xcore.xd)={vdd-0.3} v(xcore.bd)={vdd-0.3}
@@ -60,5 +76,18 @@ op
 let error_tight_pa = (i(vs) - 50p - 1n) * 1e12
 let gmin_shift_pa = abs(error_tight_pa - $error_first)
 print error_tight_pa gmin_shift_pa
+
+* own wells: leakage and capacitance
+let well_bl_fa = -i(vwbl) * 1e15
+let well_bd_fa = -i(vwbd) * 1e15
+let well_ko1_fa = -i(vwko) * 1e15
+let well_kd1_fa = -i(vwkd) * 1e15
+print well_bl_fa well_bd_fa well_ko1_fa well_kd1_fa
+ac lin 1 1k 1k
+let well_bl_ff = -imag(i(vwbl)) / (2 * pi * 1k) * 1e15
+let well_bd_ff = -imag(i(vwbd)) / (2 * pi * 1k) * 1e15
+let well_ko1_ff = -imag(i(vwko)) / (2 * pi * 1k) * 1e15
+let well_kd1_ff = -imag(i(vwkd)) / (2 * pi * 1k) * 1e15
+print well_bl_ff well_bd_ff well_ko1_ff well_kd1_ff
 .endc
 .end

@@ -1,4 +1,7 @@
 * cav_eqn and cav_eqp block bench: open loop inside the drain-equalising loops, swing and supply current
+* The equalisers are drawn inside cav_core; here their schematics stand alone.
+.include spice/cav_eqn.spice
+.include spice/cav_eqp.spice
 .options gmin=1e-15 abstol=1e-15
 .options method=gear
 

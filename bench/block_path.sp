@@ -21,6 +21,7 @@ let x10_vgs_10p_v = v(xfix.xtop.g10)
 let array_vsg_10p_v = v(vdd) - v(xfix.xtop.x10o)
 print s_10p_v follower_vgs_10p_v light_mirror_vsg_10p_v flip_vgs_10p_v x10_vgs_10p_v array_vsg_10p_v
 let dark_mirror_vsg_v = v(vdd) - v(xfix.xtop.xcore.xd)
+* a schematic device: on the extracted core this bench runs with --schematic
 let pedestal_pa = @n.xfix.xtop.xcore.xch.xmpl8.nsg13_hv_nmos[ids] * 1e12
 print dark_mirror_vsg_v pedestal_pa
 

@@ -38,7 +38,7 @@ yet; it stands in `signoff/pending`.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), made by
+All figures are from the schematic, before the core was drawn, made by
 `signoff run signoff/cavlume.toml` in CI (configuration cavlume); the bench and corner of
 each are named. The model row is not built. Rows still open are listed in
 `signoff/pending`.
@@ -78,7 +78,20 @@ Recorded figures (not locked), from the same run unless named:
 
 The block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`) print the
 figures of each block that no row locks; `signoff run` skips them, so they are run with
-`signoff sim signoff/cavlume.toml BENCH --corner CORNER`.
+`signoff sim signoff/cavlume.toml BENCH --corner CORNER`. `block_path` probes a schematic
+device of the core, so it takes `--schematic`.
+
+## Drawn core
+
+The core (cav_core: both chains, node S and the three equalisers) is drawn from the kit's
+device cells by `layout/cav_core.py` and simulated on its extraction in every bench of
+`signoff/cavlume.toml`. It has its own configuration, `signoff/core.toml`, with DRC, LVS,
+extraction, a planted layout fault and one row, the subtraction error at S (within 10 pA;
+0.3 to 1.9 pA over the corners at 70 C). On the extracted core the dark bench gives a
+residual from -30.8 to +35.7 pA (typical, 70 C, 30 samples). How it is drawn and its
+figures are in [doc/core_layout.rst](doc/core_layout.rst).
+
+![cav_core layout](doc/img/cav_core_layout.png)
 
 The main plot (`make sim`, system bench, typical, schematic) shows the input-referred
 output through power-down, the three modes, dark and light again:
@@ -88,18 +101,19 @@ output through power-down, the three modes, dark and light again:
 
 ## Use
 
-Two commands do everything:
+Two commands do everything; `make layout` alone draws the core into
+`build/layout/cav_core.gds` and its picture into `doc/img/cav_core_layout.png`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit (system bench) at typical with the bench defaults, and writes the main plot to `doc/img/system_typical.png` |
-| `make test` | runs the Python tests (pytest), then `signoff run` whole on every configuration in `signoff/` |
+| `make test` | runs the Python tests (pytest), draws the core (`make layout`), then runs `signoff run` whole on every configuration in `signoff/` |
 
 `make test` needs the `signoff` sign-off command, which judges what the project built
 over the corners, the mismatch runs and the planted faults; only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which CI prints. Besides signoff, the project needs ngspice 45 with the
-IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and
+IHP SG13G2 kit under `$PDK_ROOT`, KLayout, GNU make and Python 3 with numpy, scipy, matplotlib and
 pytest; `.ci/run` installs the Python packages.
 
 The loops bench opens every feedback loop of cav_top with a probe. Its netlist,
@@ -111,7 +125,8 @@ a pytest case fails while it is stale.
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file: cav_ota, cav_eqn, cav_eqp, cav_chains, cav_x10, cav_out, cav_bias, and the levels cav_core and cav_top |
+| `layout/` | the core's layout script: device table, placement table, wiring |
 | `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture) and the operating-point guesses; `cav_top_open.spice` is generated (see below) |
 | `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the main plot, and the generator of the loops bench netlist |
 | `tests/` | pytest tests of the measurements; `tests/cases` holds their input files, `tests/faults` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
+| `signoff/` | the sign-off configurations (cavlume, and core for the drawn core), the locked limits (an unchanged copy) and the pending list |

@@ -1,10 +1,4 @@
-# cav_core layout: kit PCells on a placement table, wired on Metal1 to Metal3.
-#
-# Every transistor is split into single-finger units of the schematic's finger size.
-# Units stand in rows with their actives bottom-aligned; source, drain and gate leave
-# on Metal1 strips into a channel below the row, where each net has a Metal2 track.
-# A net used by more than one row, and every port, has a Metal3 spine left of the rows.
-# Ties run above each row on a kit tap and come down on one strip at the group's left.
+# cav_core layout from the kit's PCells (doc/core_layout.rst describes it)
 import os
 import pya
 
@@ -182,6 +176,10 @@ for r in mirror_rows():
 # ---------------------------------------------------------------------------
 # Geometry (um)
 ACT_GAP = 1.0      # active to active between units
+# single-finger pmosHV/nmosHV: active is l + SD_EXT long, gate SD_EXT / 2 in, contact
+# strips SD_MID from each active end
+SD_EXT = 0.68
+SD_MID = 0.15
 TIE_W = 1.2        # tie strip column at a group's left
 GROUP_GAP = 8.0    # between wells: NW.b1 and the tie's buried layer rules
 STRIP = 0.3        # Metal1 strip width below a unit
@@ -232,15 +230,8 @@ def fmt(v):
     return ("%.3f" % v).rstrip("0").rstrip(".") + "u"
 
 
-# terminals: net -> list of (row index, x, kind) where kind is the strip's Metal1 top
-terms = {}      # (row, net) -> [x of strip]
-strips = []     # (row, x, y_top, net)
-row_y = []
-row_info = []
-
-# first pass: x placement of every row
-x_start = 0.0   # rows start here; spines go to the left of 0
-placed = []     # per row: list of (x, unit or tie)
+# x placement of every row; rows start at 0, spines stand left of it
+placed = []     # per row: tie, unit and group-end items
 for ri, (kind, groups) in enumerate(ROWS):
     x = 0.0
     items = []
@@ -263,7 +254,7 @@ for ri, (kind, groups) in enumerate(ROWS):
             else:
                 spec = DEV[u]
             items.append(("mos", x, spec, u))
-            x += spec[6] + 0.68 + ACT_GAP
+            x += spec[6] + SD_EXT + ACT_GAP
         x -= ACT_GAP
         gw = max(it[2][5] for it in items if it[0] == "mos" and it[1] >= gx0)
         items.append(("end", x, gx0, well, gw))
@@ -285,7 +276,8 @@ def row_nets(items):
         if it[0] == "mos":
             kind, d, g, s, well, w, l, n = it[2]
             x = it[1]
-            for net, sx in ((s, x + 0.15), (g, x + 0.34 + l / 2), (d, x + l + 0.53)):
+            for net, sx in ((s, x + SD_MID), (g, x + (SD_EXT + l) / 2),
+                            (d, x + l + SD_EXT - SD_MID)):
                 nets.setdefault(net, []).append(sx)
         elif it[0] == "tie":
             nets.setdefault(it[2], []).append(it[1] + 0.38)
@@ -371,11 +363,11 @@ for ri, items in enumerate(placed):
             k, d, g, s, well, w, l, n = it[2]
             place("pmosHV" if k == "p" else "nmosHV", {"w": fmt(w), "l": fmt(l), "ng": 1}, x, y0)
             # gate contact below the active
-            gx = x + 0.34 + l / 2
-            box(L_POLY, x + 0.34, y0 - 0.18, x + 0.34 + l, y0 - 0.85)
+            gx = x + (SD_EXT + l) / 2
+            box(L_POLY, x + SD_EXT / 2, y0 - 0.18, x + SD_EXT / 2 + l, y0 - 0.85)
             sq(L_CONT, gx, y0 - 0.6, 0.16)
             # drain and source strips
-            for net, sx, ytop in ((s, x + 0.15, y0 + 0.5), (d, x + l + 0.53, y0 + 0.5),
+            for net, sx, ytop in ((s, x + SD_MID, y0 + 0.5), (d, x + l + SD_EXT - SD_MID, y0 + 0.5),
                                   (g, gx, y0 - 0.45)):
                 yt = track_y(ri, net)
                 box(L_M1, sx - STRIP / 2, yt - 0.25, sx + STRIP / 2, ytop)

@@ -171,3 +171,12 @@ Layout fault
 the device table, which ties the light cascode's well to VDD instead of BL. LVS then finds
 a PMOS body on VDD and fails; ``signoff run signoff/core.toml`` rebuilds the layout with
 ``make layout`` and checks that it does.
+
+The dark-sign fault of ``signoff/cavlume.toml`` used to patch the schematic of cav_chains.
+Once the core is simulated from its extraction, such a patch no longer reaches the
+simulation: with XMMDC's drain moved onto S in the schematic, the system bench still met
+function_typical. The same slip is now planted in the device table of the layout script
+(``tests/faults/dark_sign_swapped.patch``, rebuilt with ``make layout``). An extraction
+that fails LVS keeps no schematic names for the core's inner nets, so a bench that sets
+starting guesses on them (dark, core_sub) stops with an error there; the system bench,
+which sets none, is the one that judges this fault.

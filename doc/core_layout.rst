@@ -74,13 +74,13 @@ The core has its own configuration, ``signoff/core.toml`` (kind analog), run who
      - Time
    * - drc, kit deck
      - no violation
-     - 10 to 19 s
+     - 10 s on eight cores, 67 s on one
    * - lvs
      - 121 devices and 16 ports match
-     - 4 to 5 s
+     - 4 to 10 s
    * - pex
      - 6508 fF of wiring, capacitance only
-     - 3 to 4 s
+     - 3 to 10 s
    * - area
      - 315 x 565 um, 178,140 um2
      - 

@@ -179,4 +179,6 @@ function_typical. The same slip is now planted in the device table of the layout
 (``tests/faults/dark_sign_swapped.patch``, rebuilt with ``make layout``). An extraction
 that fails LVS keeps no schematic names for the core's inner nets, so a bench that sets
 starting guesses on them (dark, core_sub) stops with an error there; the system bench,
-which sets none, is the one that judges this fault.
+which sets none, is the one that judges this fault. On a copy with the patch applied,
+``signoff sim signoff/cavlume.toml system --corner typical`` reads 685 pA against the
+50 pA of function_typical; the unpatched extraction gave -6.0 pA there.

@@ -58,17 +58,35 @@ def choose_by_supply(by_vdd):
     return "{" + expression + "}"
 
 
+ANCHOR = "xfix.kl"
+DRAWN = ".xcore."
+
+
 def guesses(corner_values, rename):
-    """Nodeset lines for every node that rename maps, with the same nodes at every supply."""
+    """Nodeset lines for every node that rename maps, with the same nodes at every supply.
+
+    A node inside the drawn core keeps its name only while the extraction matches the
+    schematic, and ngspice rejects a .nodeset line that names a missing node anywhere but
+    last. Such a node therefore follows the cathode KL on its own line, so that a planted
+    layout fault leaves a warning instead of a failed deck.
+    """
     names = [set(values) for values in corner_values.values()]
     if any(found != names[0] for found in names):
         differ = sorted(set.union(*names) - set.intersection(*names))
         raise ValueError(f"the corners have different nodes: {differ[:5]}")
+    if ANCHOR not in names[0]:
+        raise ValueError(f"no guess for {ANCHOR}")
+
+    def guess(name, target):
+        by_vdd = {vdd: values[name] for vdd, values in corner_values.items()}
+        return f"v({target})={choose_by_supply(by_vdd)}"
+
+    anchor = guess(ANCHOR, rename(ANCHOR)[0])
     lines = []
     for name in sorted(names[0]):
         for target in rename(name):
-            by_vdd = {vdd: values[name] for vdd, values in corner_values.items()}
-            lines.append(f".nodeset v({target})={choose_by_supply(by_vdd)}")
+            prefix = f"{anchor} " if DRAWN in name else ""
+            lines.append(f".nodeset {prefix}{guess(name, target)}")
     return lines
 
 

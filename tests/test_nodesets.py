@@ -55,6 +55,23 @@ def test_fixture_guesses_keep_only_fixture_nodes():
     assert ".nodeset v(xfix.xtop.gl)={vdd < 3.3 ? 1.6500 : 1.6500}" in lines
 
 
+def test_core_nodes_follow_an_anchor():
+    # a core node must never stand first on its line, or a missing one breaks the deck
+    values = nodesets.parse_ic((CASES / "good.ic").read_text())
+    low = {name: value * 0.9 for name, value in values.items()}
+    lines = nodesets.guesses({3.0: low, 3.6: values}, nodesets.fixture_names)
+    core = [line for line in lines if "xcore" in line]
+    assert core == [".nodeset v(xfix.kl)={vdd < 3.3 ? 0.9000 : 1.0000} "
+                    "v(xfix.xtop.xcore.xl)={vdd < 3.3 ? 2.6550 : 2.9500}"]
+
+
+def test_missing_anchor_fails():
+    values = nodesets.parse_ic((CASES / "good.ic").read_text())
+    del values["xfix.kl"]
+    with pytest.raises(ValueError, match="no guess for xfix.kl"):
+        nodesets.guesses({3.0: values, 3.6: values}, nodesets.fixture_names)
+
+
 def test_corners_with_different_nodes_fail():
     values = nodesets.parse_ic((CASES / "good.ic").read_text())
     fewer = dict(values)

@@ -2,7 +2,7 @@
 .include spice/cav_core.spice
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
-.include bench/cav_nodeset.spice
+.include bench/cav_nodeset_seed.spice
 
 VDD vdd 0 {vdd}
 VLIGHT light 0 1.0

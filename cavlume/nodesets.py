@@ -3,8 +3,8 @@
 Run as `python3 -m cavlume.nodesets` (or `make nodesets`). It runs the op_guess bench at
 slow_cold, typical and fast_hot with `signoff sim`, and writes bench/cav_nodeset.spice for
 the benches whose fixture is XFIX and bench/cav_nodeset_open.spice for the loops bench.
-Each node's guess is chosen by {vdd} in the deck; slow_hot shares slow_cold's supply and
-guesses, from which Newton still converges in a few seconds.
+The deck picks the set of the nearest supply with .if on {vdd}; slow_hot shares slow_cold's
+supply and guesses, from which Newton still converges in a few seconds.
 """
 
 import re
@@ -47,46 +47,38 @@ def parse_ic(text, source="op_nodes.ic"):
     return values
 
 
-def choose_by_supply(by_vdd):
-    """Expression that picks the value of the nearest supply, {vdd < a ? x : ...}."""
-    supplies = sorted(by_vdd)
+def supply_branches(supplies):
+    """The .if conditions that pick the nearest supply, lowest first; the last is .else."""
+    supplies = sorted(supplies)
     if len(supplies) < 2:
         raise ValueError("guesses need at least two supplies")
-    expression = f"{by_vdd[supplies[-1]]:.4f}"
-    for lower, upper in reversed(list(zip(supplies, supplies[1:]))):
-        expression = f"vdd < {(lower + upper) / 2:.3g} ? {by_vdd[lower]:.4f} : {expression}"
-    return "{" + expression + "}"
-
-
-ANCHOR = "xfix.kl"
-DRAWN = ".xcore."
+    conditions = []
+    for index, (lower, upper) in enumerate(zip(supplies, supplies[1:])):
+        keyword = ".if" if index == 0 else ".elseif"
+        conditions.append((lower, f"{keyword} (vdd < {(lower + upper) / 2:.3g})"))
+    conditions.append((supplies[-1], ".else"))
+    return conditions
 
 
 def guesses(corner_values, rename):
-    """Nodeset lines for every node that rename maps, with the same nodes at every supply.
+    """Nodeset lines for every node that rename maps, in one .if branch a supply.
 
-    A node inside the drawn core keeps its name only while the extraction matches the
-    schematic, and ngspice rejects a .nodeset line that names a missing node anywhere but
-    last. Such a node therefore follows the cathode KL on its own line, so that a planted
-    layout fault leaves a warning instead of a failed deck.
+    The values are plain numbers, one node a line: ngspice skips a .nodeset on a missing
+    node with a warning, but fails the deck where the value is an expression. A node of
+    the drawn core keeps its name only while the extraction matches the schematic, so a
+    planted layout fault must leave a warning here, not a failed deck.
     """
     names = [set(values) for values in corner_values.values()]
     if any(found != names[0] for found in names):
         differ = sorted(set.union(*names) - set.intersection(*names))
         raise ValueError(f"the corners have different nodes: {differ[:5]}")
-    if ANCHOR not in names[0]:
-        raise ValueError(f"no guess for {ANCHOR}")
-
-    def guess(name, target):
-        by_vdd = {vdd: values[name] for vdd, values in corner_values.items()}
-        return f"v({target})={choose_by_supply(by_vdd)}"
-
-    anchor = guess(ANCHOR, rename(ANCHOR)[0])
     lines = []
-    for name in sorted(names[0]):
-        for target in rename(name):
-            prefix = f"{anchor} " if DRAWN in name else ""
-            lines.append(f".nodeset {prefix}{guess(name, target)}")
+    for vdd, condition in supply_branches(corner_values):
+        lines.append(condition)
+        for name in sorted(names[0]):
+            for target in rename(name):
+                lines.append(f".nodeset v({target})={corner_values[vdd][name]:.4f}")
+    lines.append(".endif")
     return lines
 
 

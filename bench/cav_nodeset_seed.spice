@@ -1,0 +1,9 @@
+* Seed guesses for the op_guess bench, whose fixture is XFIX
+* Newton from zero finds the state with every cathode loop off; these nodes of the working
+* state let it reach the working point, from which `make nodesets` takes the full guesses.
+.nodeset v(xfix.kl)=1.0 v(xfix.kd)=1.0 v(xfix.xtop.gl)=1.65 v(xfix.xtop.gd)=1.6
+.nodeset v(xfix.xtop.s)=1.1 v(xfix.xtop.g10)=0.4 v(xfix.xtop.x10o)={vdd-0.55}
+.nodeset v(xfix.xtop.xcore.xl)={vdd-0.35} v(xfix.xtop.xcore.bl)={vdd-0.35}
+.nodeset v(xfix.xtop.xcore.xd)={vdd-0.3} v(xfix.xtop.xcore.bd)={vdd-0.3}
+.nodeset v(xfix.xtop.xcore.xn)=0.33 v(xfix.xtop.xcore.bn)=0.33
+.nodeset v(xfix.xtop.ga)={vdd-0.9} v(xfix.xtop.gb)={vdd-0.9} v(xfix.xtop.gc)=0.7

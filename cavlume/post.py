@@ -19,13 +19,26 @@ DARK_A = 500e-12
 # Event times of bench/system.sp, in seconds. The deck's PWL sources use the same times.
 SYSTEM = {
     "wake": 1e-3,
-    "starts": {"high": 1e-3, "medium": 16e-3, "low": 24e-3, "high_again": 32e-3},
+    "starts": {"high": 1e-3, "medium": 16e-3, "low": 24e-3, "high_again": 32e-3, "medium_again": 40e-3,
+               "high_last": 46e-3},
     "modes": {"high": (15.4e-3, 15.9e-3), "medium": (23.4e-3, 23.9e-3), "low": (31.4e-3, 31.9e-3)},
     "skew": (16e-3, 16.2e-3),
-    "dark": 40e-3,
-    "light": 50e-3,
-    "end": 65e-3,
+    # each GS edge and the event after it
+    "edges": {
+        "wake_high": (1e-3, 16e-3),
+        "high_medium": (16e-3, 24e-3),
+        "medium_low": (24e-3, 32e-3),
+        "low_high": (32e-3, 40e-3),
+        "high_medium_again": (40e-3, 46e-3),
+        "medium_high": (46e-3, 54e-3),
+    },
+    "dark": 54e-3,
+    "light": 64e-3,
+    "end": 79e-3,
 }
+
+# Level before an edge and after it, averaged over this span ending 0.1 ms before the event.
+LEVEL_SPAN = 0.5e-3
 
 # Event times of bench/step.sp, in seconds.
 STEP = {"rise": (2e-3, 6e-3), "fall": (6e-3, 16e-3), "overload_release": (18e-3, 40e-3)}
@@ -82,6 +95,32 @@ def _mode_errors(t, iout):
             for mode, (start, stop) in SYSTEM["modes"].items()}
 
 
+def edge_glitch(t, y, edge, following, span=LEVEL_SPAN):
+    """Largest excursion of y after an edge beyond the levels before and after it.
+
+    The levels are means over `span` ending 0.1 ms before the edge and before the
+    following event; the excursion is taken from the edge to the end of the second span.
+    """
+    before = window_mean(t, y, edge - 0.1e-3 - span, edge - 0.1e-3)
+    after = window_mean(t, y, following - 0.1e-3 - span, following - 0.1e-3)
+    _, inside = window(t, y, edge, following - 0.1e-3)
+    over = float(np.max(inside)) - max(before, after)
+    under = min(before, after) - float(np.min(inside))
+    return max(over, under, 0.0)
+
+
+def _edge_figures(t, iout):
+    figures = {}
+    for name, (edge, following) in SYSTEM["edges"].items():
+        span_t, span_i = window(t, iout, edge - 0.1e-3, following - 0.1e-3)
+        figures[f"mode_settle_{name}_ms"] = 1e3 * settle_time(span_t, span_i, edge)
+        figures[f"glitch_{name}_na"] = 1e9 * edge_glitch(t, iout, edge, following)
+    changes = [name for name in SYSTEM["edges"] if name != "wake_high"]
+    figures["mode_settle_max_ms"] = max(figures[f"mode_settle_{name}_ms"] for name in changes)
+    figures["glitch_max_na"] = max(figures[f"glitch_{name}_na"] for name in SYSTEM["edges"])
+    return figures
+
+
 def _system_figures(data):
     t, iout = data["x"], data["iout"]
     errors = _mode_errors(t, iout)
@@ -97,6 +136,7 @@ def _system_figures(data):
         "cathode_min_v": float(min(np.min(data["kl"]), np.min(data["kd"]))),
         "pd_skew_max_v": float(np.max(skew_pd)),
     })
+    figures.update(_edge_figures(t, iout))
     return figures
 
 

@@ -26,7 +26,7 @@ At fast_hot the dark-chain cascode (80 um wide, drain at 0.26 V, well at 3.6 V) 
 245 pA to the N flip input, and the light cascode 30 pA to S, so the residual read
 -215 pA. The kit's hv PMOS drain leaks about 8 pA per um of width at 3.6 V of reverse bias
 and 70 C. Cascodes facing low nodes are now narrow (2 um in the dark chain, 20 um in the
-light chain, 40 um in each array segment).
+light chain, 40 um for the shared array cascode).
 
 Keep-alive from a narrow device
 -------------------------------
@@ -75,12 +75,57 @@ point, and the x10 input pulled it down only as 1/t: high gain still read 20 % h
 later. S is now held at VREF in the window, near and mostly just under its working point,
 which the difference current reaches in about 2 ms (system, typical: -2.1 pA).
 
+Idle array units
+----------------
+At fast_hot (``block_path``) IOUT carried 896 pA in low gain in the dark, and the IP drew
+98 nA in power-down (``power``), on the schematic. Both were gate-induced drain leakage of
+idle PMOS: the idle x100 and x10 cascodes (gate and well at 3.6 V, drain at IOUT) gave
+341 pA each, and in power-down the idle units (gates at the floating rail, drains steered
+to VSS) drew 93 nA. Holding the idle drains at the rail does not help, because that drain
+is the idle cascode's source and the cascode then holds off the whole supply.
+
+The segments are now selected at their unit gates only. Every unit drain sits on one
+shared node (SH), which reaches IOUT through a single cascode in its own well, so no idle
+device faces IOUT. The array rail is the drain of a diode-connected header with a 50 nA
+standing current, 0.30 V (fast_hot) to 0.54 V (slow_cold) under VDD, and idle gates are
+parked at VDD, so an idle unit sits 0.3 V beyond cut-off with its drain about 1 V under
+its gate. The cascode gate (VCA) hangs from the rail, so the unit drains keep their room
+wherever the rail sits. In power-down the header opens, and the rail, the gate lines, SH,
+VCA and IN are clamped to VSS. ``power`` at fast_hot now reads 1.8 nA.
+
+What remains at IOUT is the drain junction of all 111 units, which face SH in every mode:
+about 0.028 pA per um of width at 1 V and 70 C, 145 pA for the x100 segment alone.
+``block_out`` reads 199 pA in low gain and 163 pA in high gain at fast_hot (141 pA and
+133 pA at slow_hot), against a budget of 100 pA at the output; in low gain that is 20 pA
+at the input. Three sizings were tried: units of W/L 15 (100 um wide, twice the junction
+and 230 pA estimated), units of W/L 3.85 with a two-diode cascode bias (the body effect of
+the upper diode set VCA 2.2 V under the rail, and SH fell until unit GIDL carried 3.5 nA),
+and the present single W/L 0.015 bias diode. A smaller drain voltage in the dark needs a
+cascode bias that follows the array input, which is not built.
+
+Released gate line lifts the rail
+---------------------------------
+In the mode-entry transient of ``block_out`` at typical (10 nA into the array input, the
+x10 output at 1 nA of light), releasing the x100 line from the array input to VDD lifted the rail to 3.63 V, above
+VDD, through the 100 pF of gate to well, and the selected segment carried the charge
+into IOUT. The header only sources current. The entry buffer now runs from the rail, so
+its 1 to 2 uA tail sinks that charge during the window, and the idle pull-ups are weak
+(about 100 us for the x100 line). The rail now stays within 0.3 V of its level.
+
 Switching into high gain
 ------------------------
-On a change into high gain the idle x100 gates (about 100 pF, parked at the rail) share
-their charge with the array input, and the x10 output then discharges them at ten times
-the input current: at 1 nA the output stays near zero for about 4 ms. This is recorded,
-not yet fixed; the system bench gives each mode 8 ms or more before it reads the output.
+On a change into high gain the idle x100 gates (about 100 pF, parked away from the array
+input level) shared their charge with the array input, and only the x10 output (10 nA at
+1 nA of light) brought them back: the output stayed near zero for about 3.5 ms at
+typical. Each segment now has an entry window. A 1 pF capacitor is precharged while the
+segment is idle and discharged by 5 nA from the IBKA line once it is selected, which
+gives about 0.4 ms. During the window the new gate line is driven by a follower of the
+array input, a five-transistor buffer that is enabled only while any window is open, and
+the line joins the array input when the window closes. Wake-up is covered too, since
+every select line is low in power-down. With a 0.2 uA tail the buffer had not finished
+(the line was 0.2 V above the input at the close, 2 ms more to 1 %), so the tail is
+about 1 uA. In ``block_out`` the output is within 1 % 0.91 ms after a change into high
+gain at typical.
 
 Replica loop too slow on the equaliser
 --------------------------------------

@@ -1,56 +1,144 @@
-* Switched x1/x10/x100 PMOS output array with steered segments
-.subckt cav_out IN IOUT IBKA SELH SELM SELL SELHB SELMB SELLB VCP PD VDD VSS
+* Switched x1/x10/x100 PMOS output array, selected at the unit gates
+.subckt cav_out IN IOUT IBKA SELH SELM SELL SELHB SELMB SELLB PD PDB VDD VSS
 
-* power-down header
-XMHD VDDA PD VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; under 20 mV at 20 uA
+* Array rail
+* The header runs as a diode with at least 50 nA through it, so the rail sits 0.3 V or
+* more under VDD at every corner. Idle gates are parked at VDD, above the rail, which
+* holds the 110 idle units off without a device between them and IOUT.
+XMRD VDDA HG VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; 0.3 V at 50 nA (fast_hot), 0.8 V at 20 uA (slow_cold)
+XMRS HG PD VDDA VDD sg13_hv_pmos w=2u l=0.5u ; closes the diode while awake
+XMRU HG PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ; opens the header in power-down
+XMRZ VDDA PD VSS VSS sg13_hv_nmos w=1u l=1u ; rail to VSS in power-down
 
-* input unit
-XMAI DAI IN VDDA VDD sg13_hv_pmos w=100u l=6.5u ng=10 ; 650 um2 at W/L 15, saturated with 0.4 V at 10 uA
-XMAIC IN VCP DAI VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; cascode, W/L 80 for 10 uA at low V_SG
+* Cascode bias from the rail, also the standing current of the header
+XMB1 VCA VCA VDDA VDDA sg13_hv_pmos w=0.3u l=20u ; W/L 0.015 at 50 nA, 1.03 V (fast_hot) to 1.15 V (slow_cold) under the rail
+XMBN1 VCA IBKA BN1 VSS sg13_hv_nmos w=20u l=10u ; ten IBKA units, 50 nA
+XMBN2 BN1 IBKA VSS VSS sg13_hv_nmos w=20u l=10u ; lower half of the stack
+XMBZ VCA PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; cascode gates to VSS in power-down
 
-* keep-alive return, 500 pA into IN
+* Input unit
+XMAI DAI IN VDDA VDDA sg13_hv_pmos w=50u l=13u ng=5 ; 650 um2 at W/L 3.85, half the drain edge of W/L 15
+XMAIC IN VCA DAI DAI sg13_hv_pmos w=40u l=0.5u ng=4 ; own well, the twin of the shared cascode
+XMZI IN PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; array input to VSS in power-down
+
+* Output units, one shared cascode to IOUT
+* Every unit drain sits on SH, so no idle device faces IOUT. The drain junctions of all
+* 111 units (about 0.01 pA per um at 70 C) reach IOUT in every mode.
+XMH SH GH VDDA VDDA sg13_hv_pmos w=5000u l=13u ng=500 ; x100, 100 input units side by side
+XMM SH GM VDDA VDDA sg13_hv_pmos w=500u l=13u ng=50 ; x10, 10 input units
+XML SH GLS VDDA VDDA sg13_hv_pmos w=50u l=13u ng=5 ; x1, one input unit
+XMOC IOUT VCA SH SH sg13_hv_pmos w=40u l=0.5u ng=4 ; own well, W/L 80 for 10 uA at low V_SG
+XMZS SH PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; shared drain to VSS in power-down
+
+* Keep-alive return, 500 pA into IN
 * The x10 stage carries ten times the 50 pA keep-alive; this copy supplies it, so the
 * input unit sees the difference alone. IBKA arrives as 5 nA sourced by the bias block.
 XMKN1 IBKA IBKA KN1 VSS sg13_hv_nmos w=2u l=10u ; IBKA diode, 5 nA, W/L 0.1
 XMKN2 KN1 IBKA VSS VSS sg13_hv_nmos w=2u l=10u ; lower half of the W/L 0.1 stack
 XMKM1 KAP IBKA KM1 VSS sg13_hv_nmos w=2u l=10u ; 1:1 copy into the PMOS diode
 XMKM2 KM1 IBKA VSS VSS sg13_hv_nmos w=2u l=10u ; lower half of the W/L 0.1 stack
-XMKD1 KAP KAP KD1 VDD sg13_hv_pmos w=10u l=10u ng=10 ; ten units of W/L 0.05
-XMKD2 KD1 KAP VDDA VDD sg13_hv_pmos w=10u l=10u ng=10 ; lower half of the ten-unit stack
-XMKS1 IN KAP KS1 VDD sg13_hv_pmos w=1u l=10u ; one unit, 500 pA
-XMKS2 KS1 KAP VDDA VDD sg13_hv_pmos w=1u l=10u ; lower half of the unit
+XMKD1 KAP KAP KD1 VDDA sg13_hv_pmos w=10u l=10u ng=10 ; ten units of W/L 0.05
+XMKD2 KD1 KAP VDDA VDDA sg13_hv_pmos w=10u l=10u ng=10 ; lower half of the ten-unit stack
+XMKS1 IN KAP KS1 VDDA sg13_hv_pmos w=1u l=10u ; one unit, 500 pA
+XMKS2 KS1 KAP VDDA VDDA sg13_hv_pmos w=1u l=10u ; lower half of the unit
 XMKC IBKA PD VSS VSS sg13_hv_nmos w=1u l=0.5u ; power-down clamp
 
-* x100 segment (high gain), 100 units
-XMH DH GH VDDA VDD sg13_hv_pmos w=10000u l=6.5u ng=1000 ; 100 input units side by side
-XMHC IOUT CGH DH VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; every segment tops at 10 uA, so one cascode size; small, since an idle drain leaks into IOUT
-XMHS DH SELHB VSS VSS sg13_hv_nmos w=1u l=1u ; steers the idle segment to VSS
-XMHGN IN SELH GH VSS sg13_hv_nmos w=1u l=0.5u ; gate transmission gate
-XMHGP IN SELHB GH VDD sg13_hv_pmos w=4u l=0.5u ; wider than the NMOS, as IN sits near VDD
-XMHGU GH SELH VDDA VDD sg13_hv_pmos w=1u l=0.5u ; parks the idle gates at the rail
-XMHCN VCP SELH CGH VSS sg13_hv_nmos w=1u l=0.5u ; cascode gate transmission gate
-XMHCP VCP SELHB CGH VDD sg13_hv_pmos w=2u l=0.5u ; PMOS half, VCP sits 1.1 to 1.2 V under VDD
-XMHCU CGH SELH VDD VDD sg13_hv_pmos w=1u l=0.5u ; parks the idle cascode gate at VDD
+* Entry buffer
+* After a segment is selected its gate line is driven to the level of IN by this
+* follower for about 0.3 ms before the line joins IN, so the array input shares no
+* charge with a line parked at VDD. EN is high only while a segment is in its window;
+* otherwise the tail is open and both internal nodes sit at VDD, so it draws nothing.
+XMEA EN FRHB ENS1 VSS sg13_hv_nmos w=1u l=0.5u ; NAND of the three window complements
+XMEB ENS1 FRMB ENS2 VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
+XMEC ENS2 FRLB VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
+XMED EN FRHB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMEE EN FRMB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMEF EN FRLB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMUS BT EN BT1 VSS sg13_hv_nmos w=1u l=2u ; tail switch, long so that off it leaks nothing
+XMUT1 BT1 IBKA BT2 VSS sg13_hv_nmos w=200u l=1u ng=10 ; tail, about 1 uA from the IBKA line
+XMUT2 BT2 IBKA VSS VSS sg13_hv_nmos w=200u l=1u ng=10 ; lower half of the tail
+XMUA BD IN BT VSS sg13_hv_nmos w=4u l=2u ; input pair, NMOS for IN up to VDD - 0.4 V
+XMUB BO BO BT VSS sg13_hv_nmos w=4u l=2u ; input pair, output fed back
+XMUC BD BD VDDA VDDA sg13_hv_pmos w=8u l=4u ; mirror load
+XMUD BO BD VDDA VDDA sg13_hv_pmos w=8u l=4u ; mirror load, output
+XMUE BD EN VDDA VDDA sg13_hv_pmos w=1u l=2u ; mirror off outside the window
+XMUF BO EN VDDA VDDA sg13_hv_pmos w=1u l=2u ; parks the output at the rail
+XWBO BO VSS cparasitic c=30f
 
-* x10 segment (medium gain), 10 units
-XMM DM GM VDDA VDD sg13_hv_pmos w=1000u l=6.5u ng=100 ; 10 input units side by side
-XMMC IOUT CGM DM VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; same cascode
-XMMS DM SELMB VSS VSS sg13_hv_nmos w=1u l=1u ; steers the idle segment to VSS
-XMMGN IN SELM GM VSS sg13_hv_nmos w=1u l=0.5u ; gate transmission gate, as in x100
-XMMGP IN SELMB GM VDD sg13_hv_pmos w=4u l=0.5u ; wider than the NMOS, as IN sits near VDD
-XMMGU GM SELM VDDA VDD sg13_hv_pmos w=1u l=0.5u ; parks the idle gates at the rail
-XMMCN VCP SELM CGM VSS sg13_hv_nmos w=1u l=0.5u ; cascode gate transmission gate
-XMMCP VCP SELMB CGM VDD sg13_hv_pmos w=2u l=0.5u ; PMOS half, VCP sits 1.1 to 1.2 V under VDD
-XMMCU CGM SELM VDD VDD sg13_hv_pmos w=1u l=0.5u ; parks the idle cascode gate at VDD
+* x100 segment control
+* DH is precharged while the segment is idle and discharged by 5 nA after it is
+* selected: 1 pF falls to the inverter trip in about 0.3 ms, the entry window.
+XMHP DH SELH VDD VDD sg13_hv_pmos w=1u l=0.5u ; precharge while idle
+XMHW DH SELH NH1 VSS sg13_hv_nmos w=1u l=0.5u ; discharge switch
+XMHX NH1 IBKA NH2 VSS sg13_hv_nmos w=2u l=10u ; one IBKA unit, 5 nA
+XMHY NH2 IBKA VSS VSS sg13_hv_nmos w=2u l=10u ; lower half of the unit
+XCH DH VSS cap_cmim w=26u l=26u ; 1.0 pF
+XMHIA CONH DH VSS VSS sg13_hv_nmos w=1u l=2u ; inverter, long against the slow edge's crowbar
+XMHIB CONH DH VDD VDD sg13_hv_pmos w=1u l=2u ; inverter
+XMHJA CONHB CONH VSS VSS sg13_hv_nmos w=1u l=0.5u ; logic
+XMHJB CONHB CONH VDD VDD sg13_hv_pmos w=2u l=0.5u ; logic
+XMHNA FRH SELHB VSS VSS sg13_hv_nmos w=1u l=0.5u ; NOR: window while selected and DH high
+XMHNB FRH CONH VSS VSS sg13_hv_nmos w=1u l=0.5u ; NOR
+XMHNC FRH CONH HNP VDD sg13_hv_pmos w=2u l=0.5u ; NOR, series pull-up
+XMHND HNP SELHB VDD VDD sg13_hv_pmos w=2u l=0.5u ; NOR, series pull-up
+XMHKA FRHB FRH VSS VSS sg13_hv_nmos w=1u l=0.5u ; logic
+XMHKB FRHB FRH VDD VDD sg13_hv_pmos w=2u l=0.5u ; logic
+XMHTN GH CONH IN VSS sg13_hv_nmos w=1u l=2u ; line to IN after the window
+XMHTP GH CONHB IN VDD sg13_hv_pmos w=1u l=2u ; long, so that off it leaks under 1 pA into IN
+XMHBN GH FRH BO VSS sg13_hv_nmos w=1u l=2u ; line to the buffer in the window
+XMHBP GH FRHB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
+XMHU1 GH SELH HU1 VDD sg13_hv_pmos w=0.3u l=4u ; idle line to VDD
+XMHU2 HU1 PD VDD VDD sg13_hv_pmos w=0.3u l=4u ; released in power-down
+XMHZ GH PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; line to VSS in power-down
+XWGH GH VSS cparasitic c=200f
 
-* x1 segment (low gain), one unit
-XML DLS GLS VDDA VDD sg13_hv_pmos w=100u l=6.5u ng=10 ; one input unit
-XMLC IOUT CGL DLS VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; same cascode
-XMLS DLS SELLB VSS VSS sg13_hv_nmos w=1u l=1u ; steers the idle segment to VSS
-XMLGN IN SELL GLS VSS sg13_hv_nmos w=1u l=0.5u ; gate transmission gate, as in x100
-XMLGP IN SELLB GLS VDD sg13_hv_pmos w=4u l=0.5u ; wider than the NMOS, as IN sits near VDD
-XMLGU GLS SELL VDDA VDD sg13_hv_pmos w=1u l=0.5u ; parks the idle gates at the rail
-XMLCN VCP SELL CGL VSS sg13_hv_nmos w=1u l=0.5u ; cascode gate transmission gate
-XMLCP VCP SELLB CGL VDD sg13_hv_pmos w=2u l=0.5u ; PMOS half, VCP sits 1.1 to 1.2 V under VDD
-XMLCU CGL SELL VDD VDD sg13_hv_pmos w=1u l=0.5u ; parks the idle cascode gate at VDD
+* x10 segment control, as x100
+XMMP DM SELM VDD VDD sg13_hv_pmos w=1u l=0.5u ; precharge while idle
+XMMW DM SELM NM1 VSS sg13_hv_nmos w=1u l=0.5u ; discharge switch
+XMMX NM1 IBKA NM2 VSS sg13_hv_nmos w=2u l=10u ; one IBKA unit, 5 nA
+XMMY NM2 IBKA VSS VSS sg13_hv_nmos w=2u l=10u ; lower half of the unit
+XCM DM VSS cap_cmim w=26u l=26u ; 1.0 pF
+XMMIA CONM DM VSS VSS sg13_hv_nmos w=1u l=2u ; inverter
+XMMIB CONM DM VDD VDD sg13_hv_pmos w=1u l=2u ; inverter
+XMMJA CONMB CONM VSS VSS sg13_hv_nmos w=1u l=0.5u ; logic
+XMMJB CONMB CONM VDD VDD sg13_hv_pmos w=2u l=0.5u ; logic
+XMMNA FRM SELMB VSS VSS sg13_hv_nmos w=1u l=0.5u ; NOR
+XMMNB FRM CONM VSS VSS sg13_hv_nmos w=1u l=0.5u ; NOR
+XMMNC FRM CONM MNP VDD sg13_hv_pmos w=2u l=0.5u ; NOR, series pull-up
+XMMND MNP SELMB VDD VDD sg13_hv_pmos w=2u l=0.5u ; NOR, series pull-up
+XMMKA FRMB FRM VSS VSS sg13_hv_nmos w=1u l=0.5u ; logic
+XMMKB FRMB FRM VDD VDD sg13_hv_pmos w=2u l=0.5u ; logic
+XMMTN GM CONM IN VSS sg13_hv_nmos w=1u l=2u ; line to IN
+XMMTP GM CONMB IN VDD sg13_hv_pmos w=1u l=2u ; line to IN
+XMMBN GM FRM BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
+XMMBP GM FRMB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
+XMMU1 GM SELM MU1 VDD sg13_hv_pmos w=0.3u l=4u ; idle line to VDD
+XMMU2 MU1 PD VDD VDD sg13_hv_pmos w=0.3u l=4u ; released in power-down
+XMMZ GM PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; line to VSS in power-down
+XWGM GM VSS cparasitic c=50f
+
+* x1 segment control, as x100
+XMLP DL SELL VDD VDD sg13_hv_pmos w=1u l=0.5u ; precharge while idle
+XMLW DL SELL NL1 VSS sg13_hv_nmos w=1u l=0.5u ; discharge switch
+XMLX NL1 IBKA NL2 VSS sg13_hv_nmos w=2u l=10u ; one IBKA unit, 5 nA
+XMLY NL2 IBKA VSS VSS sg13_hv_nmos w=2u l=10u ; lower half of the unit
+XCL DL VSS cap_cmim w=26u l=26u ; 1.0 pF
+XMLIA CONL DL VSS VSS sg13_hv_nmos w=1u l=2u ; inverter
+XMLIB CONL DL VDD VDD sg13_hv_pmos w=1u l=2u ; inverter
+XMLJA CONLB CONL VSS VSS sg13_hv_nmos w=1u l=0.5u ; logic
+XMLJB CONLB CONL VDD VDD sg13_hv_pmos w=2u l=0.5u ; logic
+XMLNA FRL SELLB VSS VSS sg13_hv_nmos w=1u l=0.5u ; NOR
+XMLNB FRL CONL VSS VSS sg13_hv_nmos w=1u l=0.5u ; NOR
+XMLNC FRL CONL LNP VDD sg13_hv_pmos w=2u l=0.5u ; NOR, series pull-up
+XMLND LNP SELLB VDD VDD sg13_hv_pmos w=2u l=0.5u ; NOR, series pull-up
+XMLKA FRLB FRL VSS VSS sg13_hv_nmos w=1u l=0.5u ; logic
+XMLKB FRLB FRL VDD VDD sg13_hv_pmos w=2u l=0.5u ; logic
+XMLTN GLS CONL IN VSS sg13_hv_nmos w=1u l=2u ; line to IN
+XMLTP GLS CONLB IN VDD sg13_hv_pmos w=1u l=2u ; line to IN
+XMLBN GLS FRL BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
+XMLBP GLS FRLB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
+XMLU1 GLS SELL LU1 VDD sg13_hv_pmos w=0.3u l=4u ; idle line to VDD
+XMLU2 LU1 PD VDD VDD sg13_hv_pmos w=0.3u l=4u ; released in power-down
+XMLZ GLS PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; line to VSS in power-down
+XWGL GLS VSS cparasitic c=20f
 .ends cav_out

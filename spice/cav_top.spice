@@ -10,7 +10,7 @@ XOTAD VREF KD GD IBOD PD VDD VSS cav_ota
 * chains, subtraction and gain stages
 XCORE KL KD GL GD S GA GA GB GB GC GC IBEQ IBPED PD VDD VSS cav_core
 XX10 S G10 G10 X10O IBLS PD VDD VSS cav_x10
-XOUT X10O IOUT IBKA SELH SELM SELL SELHB SELMB SELLB VCP PD VDD VSS cav_out
+XOUT X10O IOUT IBKA SELH SELM SELL SELHB SELMB SELLB PD PDB VDD VSS cav_out
 
 * estimated wire loads
 XWKL KL VSS cparasitic c=30f

@@ -65,20 +65,25 @@ def test_dark_missing_file_fails(tmp_path):
 
 # system bench
 
-def _system_record(errors, tau=0.2e-3, dark_sign=-1.0):
-    """IOUT through the system schedule; errors in pA per mode."""
-    t = np.linspace(0, post.SYSTEM["end"], 55001)
+SYSTEM_GAINS = {"high": "high", "medium": "medium", "low": "low", "high_again": "high",
+                "medium_again": "medium", "high_last": "high"}
+
+
+def _system_record(errors, tau=0.2e-3, dark_sign=-1.0, taus=None):
+    """IOUT through the system schedule; errors in pA per mode, each mode rising from zero."""
+    t = np.linspace(0, post.SYSTEM["end"], 79001)
     level = np.zeros_like(t)
-    starts = {mode: post.SYSTEM["starts"][mode] for mode in ("high", "medium", "low")}
-    for mode, start in starts.items():
-        stop = post.SYSTEM["modes"][mode][1]
-        inside = (t >= start) & (t <= stop)
+    starts = sorted(post.SYSTEM["starts"].items(), key=lambda item: item[1])
+    stops = [start for _, start in starts[1:]] + [post.SYSTEM["dark"]]
+    for (name, start), stop in zip(starts, stops):
+        mode = SYSTEM_GAINS[name]
+        inside = (t >= start) & (t < stop)
         target = post.GAIN[mode] * (LIGHT + 1e-12 * errors[mode])
-        level[inside] = target * (1 - np.exp(-(t[inside] - start) / tau))
-    # high gain again, dark, then light
+        rise = (taus or {}).get(name, tau)
+        level[inside] = target * (1 - np.exp(-(t[inside] - start) / rise))
+    # dark, then light
     high = post.GAIN["high"] * (LIGHT + 1e-12 * errors["high"])
     dark_level = post.GAIN["high"] * (1 + dark_sign) * post.DARK_A
-    level[(t > post.SYSTEM["starts"]["high_again"]) & (t < post.SYSTEM["dark"])] = high
     level[(t >= post.SYSTEM["dark"]) & (t < post.SYSTEM["light"])] = dark_level
     after = t >= post.SYSTEM["light"]
     level[after] = high + (dark_level - high) * np.exp(-(t[after] - post.SYSTEM["light"]) / tau)
@@ -112,6 +117,48 @@ def test_system_wake_time(tmp_path):
     assert figures["wake_ms"] == pytest.approx(1e3 * tau * np.log(100), rel=0.02)
 
 
+def test_system_mode_entry_times(tmp_path):
+    tau = 0.3e-3
+    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0}, tau=tau)
+    figures = post.system(tmp_path)
+    for name in post.SYSTEM["edges"]:
+        assert figures[f"mode_settle_{name}_ms"] == pytest.approx(1e3 * tau * np.log(100), rel=0.02)
+
+
+@pytest.mark.parametrize("slow, other", [("high_last", "medium_again"), ("medium_again", "high_last")])
+def test_system_slowest_mode_entry(tmp_path, slow, other):
+    taus = {slow: 0.9e-3, other: 0.4e-3}
+    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0}, taus=taus)
+    figures = post.system(tmp_path)
+    assert figures["mode_settle_max_ms"] == pytest.approx(1e3 * 0.9e-3 * np.log(100), rel=0.05)
+
+
+def test_system_glitch_known(tmp_path):
+    # every mode rises from zero, so each change dips to zero from the lower of its two levels
+    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0})
+    figures = post.system(tmp_path)
+    assert figures["glitch_medium_low_na"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["glitch_medium_high_na"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["glitch_wake_high_na"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["glitch_max_na"] == pytest.approx(100.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("spike, dip, glitch", [(0.5, 0.8, 0.8), (0.9, 0.3, 0.9)])
+def test_edge_glitch_takes_larger_excursion(spike, dip, glitch):
+    t = np.linspace(0, 10e-3, 10001)
+    y = np.where(t < 2e-3, 1.0, 2.0)
+    y[(t > 3e-3) & (t < 3.1e-3)] = 2.0 + spike
+    y[(t > 4e-3) & (t < 4.1e-3)] = 1.0 - dip
+    assert post.edge_glitch(t, y, 2e-3, 10e-3) == pytest.approx(glitch)
+
+
+def test_system_unsettled_mode_entry_fails(tmp_path):
+    # the line of the new segment never reaches the array input level
+    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0}, taus={"high_last": 20e-3})
+    with pytest.raises(ValueError):
+        post.system(tmp_path)
+
+
 def test_system_dark_sign_swapped_is_caught(tmp_path):
     # a swapped subtraction leaves 1 nA of dark current at the input in every mode
     _system_folder(tmp_path, {"high": 1000.0, "medium": 1000.0, "low": 1000.0})
@@ -120,7 +167,7 @@ def test_system_dark_sign_swapped_is_caught(tmp_path):
 
 def test_system_short_record_fails(tmp_path):
     t, iout = _system_record({"high": 0.0, "medium": 0.0, "low": 0.0})
-    keep = t < 28e-3
+    keep = t < 50e-3
     _write(tmp_path / "system_tran.txt", t[keep], iout[keep], iout[keep], iout[keep], iout[keep])
     _write(tmp_path / "system_tight.txt", t[keep], iout[keep])
     with pytest.raises(ValueError):

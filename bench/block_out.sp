@@ -52,7 +52,7 @@ XDUT in iout ibka selh selm sell selhb selmb sellb pdn pdbn vdd 0 cav_out
 .control
 set num_threads=1
 
-* low gain, the signal 10 pA at the array input
+* low gain, about 20 pA of signal at the array input
 op
 let vddv = v(vdd)
 set vhi = $&vddv
@@ -152,6 +152,31 @@ let rail_drop_fs_v = v(vdd) - v(xdut.vdda)
 let unit_vsd_fs_v = v(xdut.vdda) - v(xdut.sh)
 print iout_fs_ua fs_error_pct in_fs_v rail_drop_fs_v unit_vsd_fs_v
 set fs_ref = $&unit_fs
+
+* full scale in medium and high gain, 1 uA and 100 nA at the input
+alter vsl dc=0
+alter vslb dc=$vhi
+alter vsm dc=$vhi
+alter vsmb dc=0
+alter isig dc=1.0005u
+op
+let fs_medium_error_pct = 100 * (i(vlo) / (10 * @n.xdut.xmai.nsg13_hv_pmos[ids]) - 1)
+print fs_medium_error_pct
+alter vsm dc=0
+alter vsmb dc=$vhi
+alter vsh dc=$vhi
+alter vshb dc=0
+alter isig dc=100.5n
+op
+let fs_high_error_pct = 100 * (i(vlo) / (100 * @n.xdut.xmai.nsg13_hv_pmos[ids]) - 1)
+print fs_high_error_pct
+
+* compliance in low gain
+alter vsh dc=0
+alter vshb dc=$vhi
+alter vsl dc=$vhi
+alter vslb dc=0
+alter isig dc=10.0005u
 alter rload 1
 dc vlo 0 $vhi 0.01
 let ratio = i(vlo) / $fs_ref

@@ -94,13 +94,15 @@ wherever the rail sits. In power-down the header opens, and the rail, the gate l
 VCA and IN are clamped to VSS. ``power`` at fast_hot now reads 1.8 nA.
 
 What remains at IOUT is the drain junction of all 111 units, which face SH in every mode:
-about 0.028 pA per um of width at 1 V and 70 C, 145 pA for the x100 segment alone.
-``block_out`` reads 199 pA in low gain and 163 pA in high gain at fast_hot (141 pA and
-133 pA at slow_hot), against a budget of 100 pA at the output; in low gain that is 20 pA
-at the input. Three sizings were tried: units of W/L 15 (100 um wide, twice the junction
-and 230 pA estimated), units of W/L 3.85 with a two-diode cascode bias (the body effect of
-the upper diode set VCA 2.2 V under the rail, and SH fell until unit GIDL carried 3.5 nA),
-and the present single W/L 0.015 bias diode. A smaller drain voltage in the dark needs a
+about 0.025 pA per um of width at 0.9 V and 70 C, 130 pA for the x100 segment alone.
+``block_out`` reads 155 pA in low gain and 139 pA in high gain at fast_hot (123 pA and
+114 pA at slow_hot), against a budget of 100 pA at the output; in low gain that is 16 pA
+at the input. The sizings tried were units of W/L 15 (100 um wide, twice the junction,
+about 230 pA estimated); units of W/L 3.85 with a two-diode cascode bias, where the body
+effect of the upper diode set VCA 2.2 V under the rail and SH fell until unit GIDL carried
+3.5 nA; a single bias diode of W/L 0.015 (199 pA); the present W/L 0.03 (155 pA); and
+W/L 0.1, which reached 128 pA but left the units 0.2 V of drain room at full scale and a
+0.85 % low-gain ratio error at fast_hot. A smaller drain voltage in the dark needs a
 cascode bias that follows the array input, which is not built.
 
 Released gate line lifts the rail

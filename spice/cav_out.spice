@@ -11,7 +11,7 @@ XMRU HG PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ; opens the header in power-down
 XMRZ VDDA PD VSS VSS sg13_hv_nmos w=1u l=1u ; rail to VSS in power-down
 
 * Cascode bias from the rail, also the standing current of the header
-XMB1 VCA VCA VDDA VDDA sg13_hv_pmos w=0.3u l=20u ; W/L 0.015 at 50 nA, 1.03 V (fast_hot) to 1.15 V (slow_cold) under the rail
+XMB1 VCA VCA VDDA VDDA sg13_hv_pmos w=0.3u l=10u ; W/L 0.03 at 50 nA, 0.88 V (fast_hot) to 1.02 V (slow_cold) under the rail
 XMBN1 VCA IBKA BN1 VSS sg13_hv_nmos w=20u l=10u ; ten IBKA units, 50 nA
 XMBN2 BN1 IBKA VSS VSS sg13_hv_nmos w=20u l=10u ; lower half of the stack
 XMBZ VCA PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; cascode gates to VSS in power-down

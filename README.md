@@ -74,9 +74,13 @@ Recorded figures (not locked), from the same run unless named:
 | largest PD during the skewed 01 to 10 change, mV (system) | 0.28 | not read | 0.22 | 0.34 |
 | node S at 10 pA / 1 nA / 1 uA, V (block_path, `signoff sim`) | 1.00 / 1.13 / 1.68 | no operating point | not run | 0.76 / 0.90 / 1.50 |
 | pedestal per cathode, pA (block_path, `signoff sim`) | 253 | no operating point | not run | 257 |
-| IOUT in low gain in the dark, pA (block_path, `signoff sim`) | 10.9 | no operating point | not run | 896 |
+| IOUT in low gain in the dark, pA (block_path, `signoff sim`, first-cut array) | 10.9 | no operating point | not run | 896 |
+| array leakage into IOUT, low / high gain, no signal, pA (block_out, `signoff sim`) | 1.2 / 3.9 | 0.05 / 1.3 | 123 / 114 | 155 / 139 |
+| array supply current, high gain / power-down, nA (block_out, `signoff sim`) | 65.6 / 0.013 | 65.7 / 0.0001 | 64.1 / 0.032 | 65.8 / 0.74 |
+| array full-scale compliance in low gain, V (block_out, `signoff sim`) | 2.26 | 1.89 | 1.91 | 2.64 |
+| array entry, medium to high, time to 1 %, ms (block_out, `signoff sim`) | 0.90 | 0.86 | 0.92 | 0.96 |
 
-The block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`) print the
+The block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`, `block_out`) print the
 figures of each block that no row locks; `signoff run` skips them, so they are run with
 `signoff sim signoff/cavlume.toml BENCH --corner CORNER`.
 

@@ -37,11 +37,15 @@ IP_LEVEL_SHIFT 0 x_level_shift DC 0 AC 0
 
 .control
 set num_threads=1
-op
-let vddv = v(vdd)
-set vddvalue = $&vddv
-* the greatest current is set up at the end of the least pass, and again, unused, after it
+
+* Each case starts with its operating point, which gives eq A's output range: its
+* output-side input stack needs V_DS above its tail (floor) and its load V_SD below VDD
+* (ceiling). The greatest current is set up at the end of the least pass.
 foreach case least greatest
+  op
+  wrdata loops_op_{$case}.txt v(gao) v(xip.xcore.xeqa.tail) v(vdd)
+  let vddv = v(vdd)
+  set vddvalue = $&vddv
   foreach loop cathode_light cathode_dark eq_a eq_b eq_c level_shift
     alter vp_$loop acmag=1
     ac dec 20 1u 100meg
@@ -54,6 +58,21 @@ foreach case least greatest
   end
   alter vlight dc=1000
   alter vgs2 dc=$vddvalue
+end
+
+* eq A and the level shift at the greatest current, gmin and abstol 100 times tighter
+option gmin=1e-17 abstol=1e-17
+op
+wrdata loops_op_greatest_tight.txt v(gao) v(xip.xcore.xeqa.tail) v(vdd)
+foreach loop eq_a level_shift
+  alter vp_$loop acmag=1
+  ac dec 20 1u 100meg
+  wrdata loop_{$loop}_greatest_tight_v.txt v(x_$loop) i(vp_$loop)
+  alter vp_$loop acmag=0
+  alter ip_$loop acmag=1
+  ac dec 20 1u 100meg
+  wrdata loop_{$loop}_greatest_tight_i.txt v(x_$loop) i(vp_$loop)
+  alter ip_$loop acmag=0
 end
 .endc
 .end

@@ -213,6 +213,15 @@ def tian_loop_gain(voltage_run_v, voltage_run_i, current_run_v, current_run_i):
     return d / (1.0 - d)
 
 
+def low_frequency_gain(loop_gain):
+    """Real part of the loop gain at the first point of the sweep.
+
+    A negative-feedback loop reads large and positive; positive feedback reads negative.
+    """
+    loop = _vector(loop_gain, "loop_gain", kinds="biufc")
+    return float(np.real(loop[0]))
+
+
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees and unity-gain frequency in Hz, as (pm_deg, f_unity).
 

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from cavlume.measure import (GAIN, gain_error_pct, input_offset_pa, input_referred_error_pa,
-                             linearity_pct_fs, phase_margin, settle_time, tian_loop_gain, worst_signed)
+                             linearity_pct_fs, low_frequency_gain, phase_margin, settle_time,
+                             tian_loop_gain, worst_signed)
 from cavlume.waves import read_wrdata
 
 LIGHT_A = 1e-9
@@ -38,6 +39,10 @@ SUPPLY = {"before": (1.5e-3, 2e-3), "after": (2e-3, 8e-3)}
 
 LOOPS = ["cathode_light", "cathode_dark", "eq_a", "eq_b", "eq_c", "level_shift"]
 LOOP_CASES = ["least", "greatest"]
+TIGHT_LOOPS = ["eq_a", "level_shift"]
+
+# A loop with less gain than this at the start of its sweep counts as failed.
+MIN_LOOP_GAIN = 10.0
 
 
 def window(t, y, start, stop):
@@ -144,21 +149,64 @@ def step(folder):
     return figures
 
 
-def loop_margin(folder, loop, case):
-    """Phase margin in degrees of one loop, from its two Tian runs."""
+def loop_gain(folder, loop, case):
+    """Frequencies in Hz and loop gain of one loop, from its two Tian runs."""
     runs = [read_wrdata(folder / f"loop_{loop}_{case}_{run}.txt", ["vx", "ip"], complex_values=True)
             for run in ("v", "i")]
     if not np.array_equal(runs[0]["x"], runs[1]["x"]):
         raise ValueError(f"{loop} {case}: the two runs have different frequencies")
-    gain = tian_loop_gain(runs[0]["vx"], runs[0]["ip"], runs[1]["vx"], runs[1]["ip"])
-    pm_deg, _ = phase_margin(np.real(runs[0]["x"]), gain)
-    return pm_deg
+    return np.real(runs[0]["x"]), tian_loop_gain(runs[0]["vx"], runs[0]["ip"], runs[1]["vx"], runs[1]["ip"])
+
+
+def loop_margin(folder, loop, case):
+    """Phase margin in degrees and low-frequency gain of one loop.
+
+    A loop whose gain at the start of the sweep is under MIN_LOOP_GAIN holds nothing, so
+    its margin is given as 0 and a note says why.
+    """
+    freq, gain = loop_gain(folder, loop, case)
+    low = low_frequency_gain(gain)
+    if low < MIN_LOOP_GAIN:
+        print(f"note: {loop} at the {case} current has a low-frequency loop gain of {low:.3g}, "
+              f"under {MIN_LOOP_GAIN:g}, so it counts as failed (margin 0 deg)")
+        return 0.0, low
+    pm_deg, _ = phase_margin(freq, gain)
+    return pm_deg, low
+
+
+def _eq_a_point(folder, name):
+    data = read_wrdata(folder / f"loops_op_{name}.txt", ["out", "tail", "vdd"])
+    return {key: _single(data, key) for key in ("out", "tail", "vdd")}
+
+
+def eq_a_range_mv(least, greatest):
+    """Distances of eq A's output from its floor at the greatest current and from its ceiling at the least, in mV.
+
+    The floor is the tail node, where the output-side input stack has no V_DS left; the
+    ceiling is VDD, where the load has no V_SD left. Each argument holds the operating
+    point as out, tail and vdd in volts.
+    """
+    return 1e3 * (greatest["out"] - greatest["tail"]), 1e3 * (least["vdd"] - least["out"])
 
 
 def loops(folder):
-    figures = {f"pm_{loop}_{case}_deg": loop_margin(folder, loop, case)
-               for loop in LOOPS for case in LOOP_CASES}
+    figures, gains = {}, {}
+    for loop in LOOPS:
+        for case in LOOP_CASES:
+            figures[f"pm_{loop}_{case}_deg"], gains[f"lf_gain_{loop}_{case}"] = loop_margin(folder, loop, case)
     figures["pm_min_deg"] = min(figures.values())
+    figures.update(gains)
+    figures["lf_gain_min"] = min(gains.values())
+
+    # eq A output range, and the tight rerun at the greatest current
+    points = {name: _eq_a_point(folder, name) for name in ("least", "greatest", "greatest_tight")}
+    floor_mv, ceiling_mv = eq_a_range_mv(points["least"], points["greatest"])
+    floor_tight_mv, _ = eq_a_range_mv(points["least"], points["greatest_tight"])
+    figures["eq_a_floor_mv"] = floor_mv
+    figures["eq_a_ceiling_mv"] = ceiling_mv
+    figures["gmin_shift_mv"] = abs(floor_tight_mv - floor_mv)
+    figures["gmin_shift_deg"] = max(abs(loop_margin(folder, loop, "greatest_tight")[0]
+                                        - figures[f"pm_{loop}_greatest_deg"]) for loop in TIGHT_LOOPS)
     return figures
 
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from cavlume.measure import (FULL_SCALE, GAIN, INPUT_RANGE, gain_error_pct, gain_error_signed_pct,
-                             input_referred_error_pa, linearity_pct_fs, phase_margin, settle_time,
+                             input_referred_error_pa, linearity_pct_fs, low_frequency_gain, phase_margin,
+                             settle_time,
                              tail_mean, tian_loop_gain, worst_signed)
 
 DARK = 500e-12
@@ -251,7 +252,7 @@ def _target_margin(p2=P2):
     return 180 - math.degrees(math.atan(w / P1) + math.atan(w / p2)), w / (2 * np.pi)
 
 
-def _probe_runs(freq, sign=1.0, reversed_probe=False):
+def _probe_runs(freq, sign=1.0, reversed_probe=False, gain=A0):
     """V(x) and I(Vprobe) of both Tian runs, by nodal analysis of a small loop.
 
     Nodes a and b are the two sides of the break. A forward path b -> c -> a
@@ -264,7 +265,7 @@ def _probe_runs(freq, sign=1.0, reversed_probe=False):
     total = g_a + g_b
     c_a, c_b = 0.7 * total / P1, 0.3 * total / P1
     g_c, c_c = 1e-4, 1e-4 / P2
-    kf, kr = sign * 0.99 * A0 * total, sign * 0.01 * A0 * total
+    kf, kr = sign * 0.99 * gain * total, sign * 0.01 * gain * total
     near, far = (0, 1) if reversed_probe else (1, 0)
     s = 2j * np.pi * np.asarray(freq)
 
@@ -298,6 +299,19 @@ def test_tian_phase_margin():
     assert pm == pytest.approx(expected_pm, abs=0.5)
     assert fu == pytest.approx(expected_fu, rel=0.01)
     assert 60 < pm < 70
+
+
+def test_low_frequency_gain():
+    assert low_frequency_gain(tian_loop_gain(*_probe_runs(FREQ))) == pytest.approx(A0, rel=1e-3)
+    assert low_frequency_gain(tian_loop_gain(*_probe_runs(FREQ, gain=4.0))) == pytest.approx(4.0, rel=1e-3)
+    assert low_frequency_gain(tian_loop_gain(*_probe_runs(FREQ, sign=-1.0))) == pytest.approx(-A0, rel=1e-3)
+
+
+def test_low_frequency_gain_rejects_garbage():
+    with pytest.raises(ValueError):
+        low_frequency_gain([])
+    with pytest.raises(ValueError):
+        low_frequency_gain([complex("nan"), 1.0])
 
 
 def test_tian_probe_orientation_does_not_matter():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from cavlume import post
-from test_measure import FREQ, _probe_runs
+from test_measure import A0, FREQ, _probe_runs
 
 LIGHT = 1e-9
 
@@ -208,23 +208,71 @@ def test_step_unsettled_fails(tmp_path):
 
 # loops bench
 
-def _loops_folder(folder, sign=1.0):
-    runs = _probe_runs(FREQ, sign=sign)
+def _loops_folder(folder, sign=1.0, weak=None, weak_gain=4.0):
+    """Every loop at A0 but `weak` (loop, case) at weak_gain; eq A 200 mV off its floor, 300 mV off its ceiling."""
     for loop in post.LOOPS:
-        for case in post.LOOP_CASES:
+        for case in post.LOOP_CASES + ["greatest_tight"]:
+            if case == "greatest_tight" and loop not in post.TIGHT_LOOPS:
+                continue
+            gain = weak_gain if (loop, case) == weak else A0
+            runs = _probe_runs(FREQ, sign=sign, gain=gain)
             _write_complex(folder / f"loop_{loop}_{case}_v.txt", FREQ, runs[0], runs[1])
             _write_complex(folder / f"loop_{loop}_{case}_i.txt", FREQ, runs[2], runs[3])
+    _write(folder / "loops_op_least.txt", [0.0], [2.7], [1.2], [3.0])
+    _write(folder / "loops_op_greatest.txt", [0.0], [2.1], [1.9], [3.0])
+    _write(folder / "loops_op_greatest_tight.txt", [0.0], [2.1], [1.8999], [3.0])
 
 
 def test_loops_margin(tmp_path):
     _loops_folder(tmp_path)
     figures = post.loops(tmp_path)
     assert figures["pm_min_deg"] == pytest.approx(65.6, abs=0.5)
-    assert len(figures) == 1 + len(post.LOOPS) * len(post.LOOP_CASES)
+    assert figures["lf_gain_min"] == pytest.approx(A0, rel=1e-3)
+    assert figures["lf_gain_eq_a_greatest"] == pytest.approx(A0, rel=1e-3)
+    assert figures["eq_a_floor_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["eq_a_ceiling_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert figures["gmin_shift_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["gmin_shift_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert len(figures) == 6 + 2 * len(post.LOOPS) * len(post.LOOP_CASES)
+
+
+@pytest.mark.parametrize("weak", [("cathode_light", "least"), ("level_shift", "greatest")])
+def test_loops_low_gain_counts_as_failed(tmp_path, capsys, weak):
+    _loops_folder(tmp_path, weak=weak)
+    figures = post.loops(tmp_path)
+    loop, case = weak
+    assert figures[f"pm_{loop}_{case}_deg"] == 0.0
+    assert figures["pm_min_deg"] == 0.0
+    assert figures["lf_gain_min"] == pytest.approx(4.0, rel=1e-3)
+    assert figures[f"lf_gain_{loop}_{case}"] == pytest.approx(4.0, rel=1e-3)
+    assert f"{loop} at the {case} current" in capsys.readouterr().out
+
+
+def test_loops_gain_of_ten_passes(tmp_path):
+    # 12 is just over the bar: the loop keeps its margin, larger than that of A0 = 1000
+    _loops_folder(tmp_path, weak=("eq_b", "least"), weak_gain=12.0)
+    figures = post.loops(tmp_path)
+    assert figures["pm_eq_b_least_deg"] > figures["pm_eq_b_greatest_deg"] + 5
+    assert figures["pm_min_deg"] == pytest.approx(65.6, abs=0.5)
 
 
 def test_loops_positive_feedback_fails(tmp_path):
     _loops_folder(tmp_path, sign=-1.0)
+    figures = post.loops(tmp_path)
+    assert figures["pm_min_deg"] == 0.0
+    assert figures["lf_gain_min"] == pytest.approx(-A0, rel=1e-3)
+
+
+def test_eq_a_range_takes_floor_at_greatest_and_ceiling_at_least():
+    least = {"out": 3.1, "tail": 2.5, "vdd": 3.6}
+    greatest = {"out": 2.0, "tail": 1.75, "vdd": 3.6}
+    assert post.eq_a_range_mv(least, greatest) == pytest.approx((250.0, 500.0))
+    assert post.eq_a_range_mv(greatest, least) == pytest.approx((600.0, 1600.0))
+
+
+def test_loops_missing_operating_point_fails(tmp_path):
+    _loops_folder(tmp_path)
+    (tmp_path / "loops_op_least.txt").unlink()
     with pytest.raises(ValueError):
         post.loops(tmp_path)
 

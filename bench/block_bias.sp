@@ -26,7 +26,7 @@ RGS1 GS1S GS1 1k
 RGS2 GS2S GS2 1k
 
 * Device under test
-XDUT IBIAS GS2 GS1 VREF GL GD SP IBOL IBOD IBEQ IBPED IBLS IBKA VCP VCN
+XDUT IBIAS GS2 GS1 VREF GL GD SP GA GB IBOL IBOD IBEQ IBPED IBLS IBKA VCP VCN
 + SELH SELM SELL SELHB SELMB SELLB PD PDB VDD 0 cav_bias
 
 * Sunk outputs into PMOS diodes, as in the amplifiers
@@ -54,6 +54,10 @@ XKGL GL PD 0 0 sg13_hv_nmos w=0.3u l=10u
 CGD GD 0 30p
 XKGD GD PD 0 0 sg13_hv_nmos w=0.3u l=10u
 
+* Chain cascode gates: the equalisers' compensation
+CGA GA 0 5.8p
+CGB GB 0 5.8p
+
 * Gate loads on the bias and select nets
 CVCN VCN 0 2p
 CVCP VCP 0 2p
@@ -71,6 +75,7 @@ CPDB PDB 0 0.5p
 .control
 set num_threads=1
 save v(GS1) v(GS2) v(PD) v(GL) v(GD) v(VCN) v(VCP) v(VDD) v(xdut.hold) v(xdut.vgrep)
++ v(SP) v(xdut.rs) v(xdut.bst) v(GA) v(GB)
 + i(VDD) i(VSRC) i(VMOL) i(VMOD) i(VMEQ) i(VMPED) i(VMLS) i(VMKA)
 tran 0.2u 3.5m 0 1u
 
@@ -104,6 +109,15 @@ meas tran mholdend when v(xdut.hold)=$&half fall=1 td=100u
 let tend = mholdend - 10u
 let glerr = v(GL) - v(xdut.vgrep)
 meas tran mglerr find glerr at=$&tend
+let gderr = v(GD) - v(xdut.vgrep)
+meas tran mgderr find gderr at=$&tend
+let sperr = v(SP) - v(xdut.rs)
+meas tran msperr find sperr at=$&tend
+meas tran mrs find v(xdut.rs) at=$&tend
+meas tran mpedend find i(VMPED) at=$&tend
+meas tran meqend find i(VMEQ) at=$&tend
+meas tran mgapd find v(GA) at=90u
+meas tran mboost trig v(xdut.bst) val=$&half rise=1 td=50u targ v(xdut.bst) val=$&half fall=1 td=50u
 meas tran mvgrep0 find v(xdut.vgrep) at=1.79m
 meas tran mvgrep1 max v(xdut.vgrep) from=1.8m to=2.2m
 meas tran mvgrep2 find v(xdut.vgrep) at=2.19m
@@ -127,11 +141,19 @@ let pd_glitch_v = mglitch
 let hold_ms = mhold * 1e3
 let vgrep_v = mvgrep
 let gl_err_mv = mglerr * 1e3
+let gd_err_mv = mgderr * 1e3
+let sp_err_mv = msperr * 1e3
+let s_replica_v = mrs
+let ped_err_pct = (mpedend - mped) / mped * 100
+let eq_err_pct = (meqend - meq) / meq * 100
+let ga_pd_v = mgapd
+let boost_ms = mboost * 1e3
 let vgrep_settle_ms = (mwake - mpdfall) * 1e3
 let vgrep_overshoot_pct = (mvgrep1 - mvgrep2) / (mvgrep2 - mvgrep0) * 100
 print ib_ol_na ib_od_na ib_eq_na ib_ped_na ib_ls_na ib_ka_na
 print vcn_v vcp_below_vdd_v idd_bias_ua idd_pd_na
-print pd_assert_us pd_release_us pd_glitch_v hold_ms vgrep_v gl_err_mv
+print pd_assert_us pd_release_us pd_glitch_v hold_ms boost_ms vgrep_v
+print gl_err_mv gd_err_mv sp_err_mv s_replica_v ped_err_pct eq_err_pct ga_pd_v
 print vgrep_settle_ms vgrep_overshoot_pct
 .endc
 

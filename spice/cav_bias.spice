@@ -1,5 +1,5 @@
 * cav_bias: bias tree, cascode biases, mode decode, power-down and follower-gate wake hold
-.subckt cav_bias IBIAS GS2 GS1 VREF GL GD SP IBOL IBOD IBEQ IBPED IBLS IBKA VCP VCN
+.subckt cav_bias IBIAS GS2 GS1 VREF GL GD SP GA GB IBOL IBOD IBEQ IBPED IBLS IBKA VCP VCN
 + SELH SELM SELL SELHB SELMB SELLB PD PDB VDD VSS
 
 * Input inverters
@@ -280,13 +280,19 @@ XMGDP GD HOLDB VBUF VDD sg13_hv_pmos w=0.3u l=2u ; GD switch
 
 * Node S precharge
 * S carries 14 pF and only the difference current, so from its power-down level it would
-* take about 15 ms to rise at 1 nA. It is held at VREF in the window, near and mostly just
-* under its working point, which the difference current then reaches in about 2 ms; from
-* above, the x10 input would pull it down only as 1/t. VREF then supplies the nanoamperes
-* of the x10 input for the window, a few microvolts across its 10 kOhm. The switch is twice
-* as long as the gate switches, since its leakage lands straight on S.
-XMSPN SP HOLD VREF VSS sg13_hv_nmos w=0.3u l=4u ; S switch
-XMSPP SP HOLDB VREF VDD sg13_hv_pmos w=0.3u l=4u ; S switch
+* take about 15 ms to rise at 1 nA. In the window it is held at a replica of its working
+* level: the level-shift follower over the x10 input stack, both at the current density of
+* about 17 nA of input, which puts the replica about 0.1 V above S at 1 nA. S then settles
+* from above, which the x10 input does within a few of its own time constants; from below
+* it would rise only at the input current.
+XMSRF RS RS RSX VSS sg13_hv_nmos w=1u l=1u ; follower replica, 100 nA at the density of the 1 uA follower
+XMSRX RSX RSX VSS VSS sg13_hv_nmos w=13u l=9u ; x10 input replica, one unit of the stack at 8 times the 17 nA density
+* The feed stays on outside the window: a replica switched off leaves floating nodes that
+* defeat Newton at slow_cold, and its 100 nA is small in the supply budget.
+XMSRP RS GP10 VDD VDD sg13_hv_pmos w=10u l=10u ; replica feed, ten units of the 10 nA line
+* An NMOS alone passes the replica level; a PMOS here would put its gate-induced drain
+* leakage onto S when off.
+XMSPN SP HOLD RS VSS sg13_hv_nmos w=0.3u l=4u ; S switch, long and narrow since its leakage lands on S
 
 * Hold timer, cleared by PD
 XCT TIMER VSS cap_cmim w=26u l=26u ; 1.0 pF, 2 nA reaches the trip point in about 1 ms
@@ -306,6 +312,37 @@ XMWD HOLDB TQB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
 XMWE HOLD HOLDB VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter
 XMWF HOLD HOLDB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 
+* Boost, the first part of the window
+* A low-threshold inverter on the timer ramp ends the boost about halfway through the
+* window, so that the chains come back to their own currents while still held.
+XMUA TLO TIMER VDD VDD sg13_hv_pmos w=0.3u l=10u ; weak pull-up puts the trip point near 0.8 V
+XMUB TLO TIMER VSS VSS sg13_hv_nmos w=2u l=1u ; strong pull-down
+* The early timer is high only from power-down until its trip, so PDB alone gates it.
+XMUC BSTB PDB BSN VSS sg13_hv_nmos w=1u l=0.5u ; NAND of PDB and the early timer
+XMUD BSN TLO VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair
+XMUE BSTB PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMUF BSTB TLO VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMUG BST BSTB VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter
+XMUH BST BSTB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
+
+* Pedestal boost
+* In the boost 100 nA more enters IBPED, so that each chain carries about 25 nA: the pedestal
+* and keep-alive lines, the dark mirror drain, the N flip diode and its output drain then
+* charge within about 100 us instead of several milliseconds at 250 pA.
+XMPBA NPB GP10 VDD VDD sg13_hv_pmos w=10u l=10u ; ten units of the 10 nA line
+XMPBS IBPED BST NPB VSS sg13_hv_nmos w=1u l=1u ; NMOS switch, off it leaks nothing into IBPED
+
+* Equaliser boost
+* The equalisers slew at 0.2 V/ms from their rails. With 41 times their tail current in the
+* boost they find the working level of the boosted chains themselves, so that GA, GB and GC
+* are restored by their own live loops, and twice their tail for the rest of the window
+* brings them to the level of the chains' own currents. More than about twice would bring
+* eq B's crossover up to the pole of the dark mirror drain at 250 pA.
+XMEBA NEB1 GN100 VSS VSS sg13_hv_nmos w=12u l=10u ; six master units, 600 nA
+XMEBS IBEQ BST NEB1 VSS sg13_hv_nmos w=1u l=1u ; boost switch
+XMEHA NEB2 GN100 VSS VSS sg13_hv_nmos w=0.3u l=10u ; 15 nA, a narrow master copy
+XMEHS IBEQ HOLD NEB2 VSS sg13_hv_nmos w=1u l=1u ; window switch
+
 * Power-down clamps
 * Narrow and 2 um long, so that off they leak well under 1 % of the least line current.
 XMZA GC100 PD VSS VSS sg13_hv_nmos w=0.3u l=2u ; master cascode gate to VSS
@@ -318,4 +355,11 @@ XMZG REPS PD VSS VSS sg13_hv_nmos w=0.3u l=2u ; replica source to VSS
 XMZH GP10 PDB VDD VDD sg13_hv_pmos w=0.3u l=2u ; 10 nA line to VDD
 XMZI GP1 PDB VDD VDD sg13_hv_pmos w=0.3u l=2u ; 1 nA line to VDD
 XMZJ VCP PDB VDD VDD sg13_hv_pmos w=0.3u l=2u ; VCP to VDD
+
+* Chain cascode gates in power-down
+* GA and GB rest at VSS, so that both P cascodes conduct from the first moment of the
+* wake-up: the mirror currents then charge S and the N flip diode at once instead of
+* waiting for the mirror drains to rise and the equalisers to come down from VDD.
+XMZK GA PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; GA to VSS, long so that off it leaks fA onto eq A's output
+XMZL GB PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; GB to VSS
 .ends cav_bias

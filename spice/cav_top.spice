@@ -1,6 +1,6 @@
 * Cavlume ambient-light front end
 .subckt cav_top KL KD VREF IBIAS GS2 GS1 IOUT VDD VSS
-XBIAS IBIAS GS2 GS1 VREF GL GD S IBOL IBOD IBEQ IBPED IBLS IBKA VCP VCN SELH SELM SELL SELHB SELMB SELLB
+XBIAS IBIAS GS2 GS1 VREF GL GD S GA GB IBOL IBOD IBEQ IBPED IBLS IBKA VCP VCN SELH SELM SELL SELHB SELMB SELLB
 + PD PDB VDD VSS cav_bias
 
 * cathode loops

@@ -121,3 +121,40 @@ corners, and its output is still outside the 1 % band at the end of the 4 ms win
 (row ``settling``, open). This one run sets the length of CI (32 to 35 minutes in our
 clean-clone runs, over the 30-minute aim). The cause of the slow cold step has not been
 traced yet, and it is not fixed.
+
+Equaliser A at its floor
+------------------------
+At slow_cold and slow_hot in low gain at 1 uA the light cascode, with its well on VDD and
+about 0.6 V of V_SB, needed 1.01 V and 0.91 V of V_SG, while equaliser A cannot bring its
+output below its own tail, 0.89 to 0.93 V under the mirror diode. The stack was 80 mV and
+22 mV short, eq A had a loop gain of 0.06 and 0.33, and the loops bench found no crossing
+(``loops``, slow_cold and slow_hot). The chain cascodes now sit in their own wells on their
+sources. The loops bench prints eq A's distance from its floor (the tail node) at 1 uA and
+from its ceiling (VDD) at the least current, and each loop's low-frequency gain; a loop with
+a gain under 10 reports a margin of 0 degrees, so that row ``phase_margin`` fails on it.
+
+Wake-up at the cold corner
+--------------------------
+At slow_cold the output took more than 16 ms to come within 1 % after power-down
+(``system``, slow_cold, schematic). Every chain node started far from its working level and
+was charged by the chain current itself: the dark mirror drain from about 1.0 V, the N flip
+diode (4.9 pF) from 0.05 V and its output drain from 2.0 V, all by the 250 pA of the dark
+chain, while the equalisers slewed from their rails at 0.2 V/ms and the pedestal line charged
+5 pF of sink gates from 1 nA. A replica of GA, GB or GC at a fixed current cannot know the
+light, and a slewing equaliser steals C dV/dt from the chain it serves (about 0.15 nA from
+the dark chain at 0.2 V/ms).
+
+In the first part of the hold window cav_bias now adds 100 nA to IBPED, so that each chain
+carries about 25 nA, and gives the equalisers 41 times their tail; each equaliser then finds
+the working level of its own chain, so the live loops restore GA, GB and GC, and every chain
+node is charged within about 0.3 ms. The boost ends when the hold timer passes a
+low-threshold inverter, about halfway through the window, and the equalisers keep twice
+their tail until the window ends. S is held at a replica of its own working level (the
+level-shift follower over an x10 input unit at the density of 17 nA), about 0.1 V above S at
+1 nA, instead of at VREF, and GA and GB rest at VSS in power-down so that both P cascodes
+conduct from the start. The replica's feed stays on: switched off, it left nodes that made
+Newton miss the working point at slow_cold, and the loops bench gives it starting guesses.
+
+What remains is the relaxation of the dark chain from the boost, the dark mirror diode and
+then the N flip diode, each with its own C n U_T / I (about 0.6 ms and 0.5 ms at 340 pA,
+typical), followed by S and the array input.

@@ -280,19 +280,16 @@ XMGDP GD HOLDB VBUF VDD sg13_hv_pmos w=0.3u l=2u ; GD switch
 
 * Node S precharge
 * S carries 14 pF and only the difference current, so from its power-down level it would
-* take about 15 ms to rise at 1 nA. In the window it is held at a replica of its working
-* level: the level-shift follower over the x10 input stack, both at the current density of
-* about 17 nA of input, which puts the replica about 0.1 V above S at 1 nA. S then settles
-* from above, which the x10 input does within a few of its own time constants; from below
-* it would rise only at the input current.
-XMSRF RS RS RSX VSS sg13_hv_nmos w=1u l=1u ; follower replica, 100 nA at the density of the 1 uA follower
-XMSRX RSX RSX VSS VSS sg13_hv_nmos w=13u l=9u ; x10 input replica, one unit of the stack at 8 times the 17 nA density
-* The feed stays on outside the window: a replica switched off leaves floating nodes that
-* defeat Newton at slow_cold, and its 100 nA is small in the supply budget.
-XMSRP RS GP10 VDD VDD sg13_hv_pmos w=10u l=10u ; replica feed, ten units of the 10 nA line
-* An NMOS alone passes the replica level; a PMOS here would put its gate-induced drain
-* leakage onto S when off.
-XMSPN SP HOLD RS VSS sg13_hv_nmos w=0.3u l=4u ; S switch, long and narrow since its leakage lands on S
+* take about 15 ms to rise at 1 nA. In the window it is held at IBLS, the x10 cascode bias:
+* two diodes at the level-shift follower's current density, one over VSS and one over the
+* first, so that IBLS follows S's own level (the follower over the x10 input) and sits about
+* 0.15 V above S at 1 nA. S then settles from above, which the x10 input does within a few
+* of its own time constants; from below it would rise only at the input current. IBLS is a
+* live node that is charged anyway, where a replica of its own (tried first) left Newton
+* unable to find the working point.
+* An NMOS alone passes IBLS; a PMOS here would put its gate-induced drain leakage onto S
+* when off.
+XMSPN SP HOLD IBLS VSS sg13_hv_nmos w=0.3u l=4u ; S switch, long and narrow since its leakage lands on S
 
 * Hold timer, cleared by PD
 XCT TIMER VSS cap_cmim w=26u l=26u ; 1.0 pF, 2 nA reaches the trip point in about 1 ms
@@ -313,15 +310,15 @@ XMWE HOLD HOLDB VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter
 XMWF HOLD HOLDB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 
 * Boost, the first part of the window
-* A low-threshold inverter on the timer ramp ends the boost about halfway through the
-* window, so that the chains come back to their own currents while still held.
-XMUA TLO TIMER VDD VDD sg13_hv_pmos w=0.3u l=10u ; weak pull-up puts the trip point near 0.8 V
-XMUB TLO TIMER VSS VSS sg13_hv_nmos w=2u l=1u ; strong pull-down
-* The early timer is high only from power-down until its trip, so PDB alone gates it.
-XMUC BSTB PDB BSN VSS sg13_hv_nmos w=1u l=0.5u ; NAND of PDB and the early timer
-XMUD BSN TLO VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair
-XMUE BSTB PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
-XMUF BSTB TLO VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+* The rising PDB kicks BKC up through XCB, and a 5 nA sink ramps it down again; an
+* inverter pair turns the ramp into a pulse of about 0.5 ms. In DC BKC sits firmly at VSS,
+* so the boost is off whatever state the hold timer is in: a boost gated from the timer
+* let Newton wander between the boosted and the normal bias and miss the working point.
+XCB PDB BKC cap_cmim w=37u l=37u ; 2.0 pF coupling capacitor
+XMBKA BKC GN5 BKM VSS sg13_hv_nmos w=1u l=10u ; 5 nA ramp sink, one unit of the 5 nA line
+XMBKB BKM GN5 VSS VSS sg13_hv_nmos w=1u l=10u ; lower half of the stack
+XMUA BSTB BKC VDD VDD sg13_hv_pmos w=1u l=2u ; ramp inverter, long to limit the crowbar on the slow ramp
+XMUB BSTB BKC VSS VSS sg13_hv_nmos w=0.5u l=2u ; ramp inverter
 XMUG BST BSTB VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter
 XMUH BST BSTB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 
@@ -331,6 +328,7 @@ XMUH BST BSTB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 * charge within about 100 us instead of several milliseconds at 250 pA.
 XMPBA NPB GP10 VDD VDD sg13_hv_pmos w=10u l=10u ; ten units of the 10 nA line
 XMPBS IBPED BST NPB VSS sg13_hv_nmos w=1u l=1u ; NMOS switch, off it leaks nothing into IBPED
+XMPBK NPB BST VDD VDD sg13_hv_pmos w=0.3u l=2u ; holds the idle copy's drain at VDD, a node Newton cannot find otherwise
 
 * Equaliser boost
 * The equalisers slew at 0.2 V/ms from their rails. With 41 times their tail current in the

@@ -43,7 +43,9 @@ XLEQ3 LEQ LEQ VDDLOAD VDDLOAD sg13_hv_pmos w=2u l=10u
 VMPED IBPED LPED 0
 XLPED LPED LPED 0 0 sg13_hv_nmos w=3u l=10u
 VMLS IBLS LLS 0
-XLLS LLS LLS 0 0 sg13_hv_nmos w=2u l=2u
+* two stacked diodes, as the x10 cascode bias, since S is held at IBLS in the window
+XLLS LLS LLS LLB 0 sg13_hv_nmos w=2u l=2u
+XLLB LLB LLB 0 0 sg13_hv_nmos w=2u l=2u
 VMKA IBKA LKA 0
 XLKA LKA LKA 0 0 sg13_hv_nmos w=2u l=10u
 
@@ -75,7 +77,7 @@ CPDB PDB 0 0.5p
 .control
 set num_threads=1
 save v(GS1) v(GS2) v(PD) v(GL) v(GD) v(VCN) v(VCP) v(VDD) v(xdut.hold) v(xdut.vgrep)
-+ v(SP) v(xdut.rs) v(xdut.bst) v(GA) v(GB)
++ v(SP) v(IBLS) v(xdut.bst) v(GA) v(GB)
 + i(VDD) i(VSRC) i(VMOL) i(VMOD) i(VMEQ) i(VMPED) i(VMLS) i(VMKA)
 tran 0.2u 3.5m 0 1u
 
@@ -111,9 +113,9 @@ let glerr = v(GL) - v(xdut.vgrep)
 meas tran mglerr find glerr at=$&tend
 let gderr = v(GD) - v(xdut.vgrep)
 meas tran mgderr find gderr at=$&tend
-let sperr = v(SP) - v(xdut.rs)
+let sperr = v(SP) - v(IBLS)
 meas tran msperr find sperr at=$&tend
-meas tran mrs find v(xdut.rs) at=$&tend
+meas tran mrs find v(IBLS) at=$&tend
 meas tran mpedend find i(VMPED) at=$&tend
 meas tran meqend find i(VMEQ) at=$&tend
 meas tran mgapd find v(GA) at=90u
@@ -143,7 +145,7 @@ let vgrep_v = mvgrep
 let gl_err_mv = mglerr * 1e3
 let gd_err_mv = mgderr * 1e3
 let sp_err_mv = msperr * 1e3
-let s_replica_v = mrs
+let s_hold_v = mrs
 let ped_err_pct = (mpedend - mped) / mped * 100
 let eq_err_pct = (meqend - meq) / meq * 100
 let ga_pd_v = mgapd
@@ -153,7 +155,7 @@ let vgrep_overshoot_pct = (mvgrep1 - mvgrep2) / (mvgrep2 - mvgrep0) * 100
 print ib_ol_na ib_od_na ib_eq_na ib_ped_na ib_ls_na ib_ka_na
 print vcn_v vcp_below_vdd_v idd_bias_ua idd_pd_na
 print pd_assert_us pd_release_us pd_glitch_v hold_ms boost_ms vgrep_v
-print gl_err_mv gd_err_mv sp_err_mv s_replica_v ped_err_pct eq_err_pct ga_pd_v
+print gl_err_mv gd_err_mv sp_err_mv s_hold_v ped_err_pct eq_err_pct ga_pd_v
 print vgrep_settle_ms vgrep_overshoot_pct
 .endc
 

@@ -144,16 +144,21 @@ chain, while the equalisers slewed from their rails at 0.2 V/ms and the pedestal
 light, and a slewing equaliser steals C dV/dt from the chain it serves (about 0.15 nA from
 the dark chain at 0.2 V/ms).
 
-In the first part of the hold window cav_bias now adds 100 nA to IBPED, so that each chain
-carries about 25 nA, and gives the equalisers 41 times their tail; each equaliser then finds
-the working level of its own chain, so the live loops restore GA, GB and GC, and every chain
-node is charged within about 0.3 ms. The boost ends when the hold timer passes a
-low-threshold inverter, about halfway through the window, and the equalisers keep twice
-their tail until the window ends. S is held at a replica of its own working level (the
-level-shift follower over an x10 input unit at the density of 17 nA), about 0.1 V above S at
-1 nA, instead of at VREF, and GA and GB rest at VSS in power-down so that both P cascodes
-conduct from the start. The replica's feed stays on: switched off, it left nodes that made
-Newton miss the working point at slow_cold, and the loops bench gives it starting guesses.
+At the rising edge of PDB a 2 pF capacitor kicks a node that a 5 nA sink then ramps down,
+which makes a boost pulse of about 0.5 ms. In the pulse cav_bias adds 100 nA to IBPED, so
+that each chain carries about 25 nA, and gives the equalisers 41 times their tail; each
+equaliser then finds the working level of its own chain, so the live loops restore GA, GB and
+GC, and every chain node is charged within about 0.3 ms. The equalisers keep twice their
+tail until the hold window ends. S is held at IBLS, the x10 cascode bias, instead of at VREF:
+its two diodes at the follower's current density follow S's own level and sit about 0.15 V
+above S at 1 nA, so S settles from above. GA and GB rest at VSS in power-down, so that both
+P cascodes conduct from the start.
+
+Two forms failed on the operating point first. A replica of S of its own (a follower copy
+over an x10 input unit, fed from the 10 nA line), and a boost gated from the hold timer,
+each made Newton miss the working point at typical and slow_cold (``loops``, op); the
+pulse leaves the boost firmly off in DC, and the loops bench gives the wake logic starting
+guesses.
 
 What remains is the relaxation of the dark chain from the boost, the dark mirror diode and
 then the N flip diode, each with its own C n U_T / I (about 0.6 ms and 0.5 ms at 340 pA,

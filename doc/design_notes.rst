@@ -194,3 +194,45 @@ the loops bench, each value chosen by {vdd} in the deck. From those guesses Newt
 converges in about 2 s at the corner they came from and about 7 s at the other
 temperature, against 26 to 45 s of gmin stepping before. The step bench then settles in
 0.588 ms at slow_cold (``step``, slow_cold, schematic).
+
+Equaliser A at its floor
+------------------------
+At slow_cold and slow_hot in low gain at 1 uA the light cascode, with its well on VDD and
+about 0.6 V of V_SB, needed 1.01 V and 0.91 V of V_SG, while equaliser A cannot bring its
+output below its own tail, 0.89 to 0.93 V under the mirror diode. The stack was 80 mV and
+22 mV short, eq A had a loop gain of 0.06 and 0.33, and the loops bench found no crossing
+(``loops``, slow_cold and slow_hot). The chain cascodes now sit in their own wells on their
+sources. The loops bench prints eq A's distance from its floor (the tail node) at 1 uA and
+from its ceiling (VDD) at the least current, and each loop's low-frequency gain; a loop with
+a gain under 10 reports a margin of 0 degrees, so that row ``phase_margin`` fails on it.
+
+Wake-up at the cold corner
+--------------------------
+At slow_cold the output took more than 16 ms to come within 1 % after power-down
+(``system``, slow_cold, schematic). Every chain node started far from its working level and
+was charged by the chain current itself: the dark mirror drain from about 1.0 V, the N flip
+diode (4.9 pF) from 0.05 V and its output drain from 2.0 V, all by the 250 pA of the dark
+chain, while the equalisers slewed from their rails at 0.2 V/ms and the pedestal line charged
+5 pF of sink gates from 1 nA. A replica of GA, GB or GC at a fixed current cannot know the
+light, and a slewing equaliser steals C dV/dt from the chain it serves (about 0.15 nA from
+the dark chain at 0.2 V/ms).
+
+At the rising edge of PDB a 2 pF capacitor kicks a node that a 5 nA sink then ramps down,
+which makes a boost pulse of about 0.5 ms. In the pulse cav_bias adds 100 nA to IBPED, so
+that each chain carries about 25 nA, and gives the equalisers 41 times their tail; each
+equaliser then finds the working level of its own chain, so the live loops restore GA, GB and
+GC, and every chain node is charged within about 0.3 ms. The equalisers keep twice their
+tail until the hold window ends. S is held at IBLS, the x10 cascode bias, instead of at VREF:
+its two diodes at the follower's current density follow S's own level and sit about 0.15 V
+above S at 1 nA, so S settles from above. GA and GB rest at VSS in power-down, so that both
+P cascodes conduct from the start.
+
+Two forms failed on the operating point first. A replica of S of its own (a follower copy
+over an x10 input unit, fed from the 10 nA line), and a boost gated from the hold timer,
+each made Newton miss the working point at typical and slow_cold (``loops``, op); the
+pulse leaves the boost firmly off in DC, and the loops bench gives the wake logic starting
+guesses.
+
+What remains is the relaxation of the dark chain from the boost, the dark mirror diode and
+then the N flip diode, each with its own C n U_T / I (about 0.6 ms and 0.5 ms at 340 pA,
+typical), followed by S and the array input.

@@ -7,3 +7,6 @@
 .nodeset v(xfix.xtop.xcore.xd)={vdd-0.3} v(xfix.xtop.xcore.bd)={vdd-0.3}
 .nodeset v(xfix.xtop.xcore.xn)=0.33 v(xfix.xtop.xcore.bn)=0.33
 .nodeset v(xfix.xtop.ga)={vdd-0.9} v(xfix.xtop.gb)={vdd-0.9} v(xfix.xtop.gc)=0.7
+* wake-up logic of cav_bias at rest: without these Newton tries the boosted bias and fails
+.nodeset v(xfix.xtop.xbias.bkc)=0 v(xfix.xtop.xbias.bst)=0 v(xfix.xtop.xbias.bstb)={vdd} v(xfix.xtop.xbias.npb)={vdd}
+.nodeset v(xfix.xtop.xbias.timer)={vdd} v(xfix.xtop.xbias.hold)=0 v(xfix.xtop.xbias.holdb)={vdd}

@@ -30,23 +30,27 @@ IP_LEVEL_SHIFT 0 x_level_shift DC 0 AC 0
 
 * least current: 10 pA, the least input, over dark and pedestal, high gain; greatest: 1 uA
 * of light, low gain. With no light at all the operating point fails at slow_cold.
-.nodeset v(kl)=1.0 v(kd)=1.0 v(x_cathode_light)=1.65 v(x_cathode_dark)=1.6 v(glo)=1.65 v(gdo)=1.6
-.nodeset v(xip.s)=1.1 v(x_level_shift)=0.4 v(lso)=0.4 v(xip.x10o)={vdd-0.55}
-.nodeset v(xip.xcore.xl)={vdd-0.35} v(xip.xcore.bl)={vdd-0.35} v(xip.xcore.xd)={vdd-0.3} v(xip.xcore.bd)={vdd-0.3} v(xip.xcore.xn)=0.33 v(xip.xcore.bn)=0.33
-.nodeset v(x_eq_a)={vdd-0.9} v(gao)={vdd-0.9} v(x_eq_b)={vdd-0.9} v(gbo)={vdd-0.9} v(x_eq_c)=0.7 v(gco)=0.7
-* wake-up logic of cav_bias at rest: without these Newton tries the boosted bias and fails
-.nodeset v(xip.xbias.bkc)=0 v(xip.xbias.bst)=0 v(xip.xbias.bstb)={vdd} v(xip.xbias.npb)={vdd}
-.nodeset v(xip.xbias.timer)={vdd} v(xip.xbias.hold)=0 v(xip.xbias.holdb)={vdd}
+.include bench/cav_nodeset_open.spice
 
 .control
 set num_threads=1
+
+* ngspice's transient fallback leaves the IP at the start of a wake-up, so it is off
+optran 1 1 1 0 10u 0
 
 * Each case starts with its operating point, which gives eq A's output range: its
 * output-side input stack needs V_DS above its tail (floor) and its load V_SD below VDD
 * (ceiling). The greatest current is set up at the end of the least pass.
 foreach case least greatest
   op
-  wrdata loops_op_{$case}.txt v(gao) v(xip.xcore.xeqa.tail) v(vdd)
+
+  * no figure from an operating point with a cathode loop off
+  let cathode_error = max(abs(v(kl) - 1.0), abs(v(kd) - 1.0))
+  if cathode_error > 0.05
+    echo "operating point with a cathode loop off"
+    quit
+  end
+  wrdata loops_op_{$case}.txt v(gao) v(xip.xcore.xeqa_tail) v(vdd)
   let vddv = v(vdd)
   set vddvalue = $&vddv
   foreach loop cathode_light cathode_dark eq_a eq_b eq_c level_shift
@@ -66,7 +70,7 @@ end
 * eq A and the level shift at the greatest current, gmin and abstol 100 times tighter
 option gmin=1e-17 abstol=1e-17
 op
-wrdata loops_op_greatest_tight.txt v(gao) v(xip.xcore.xeqa.tail) v(vdd)
+wrdata loops_op_greatest_tight.txt v(gao) v(xip.xcore.xeqa_tail) v(vdd)
 foreach loop eq_a level_shift
   alter vp_$loop acmag=1
   ac dec 20 1u 100meg

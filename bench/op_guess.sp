@@ -2,7 +2,10 @@
 .include spice/cav_core.spice
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
+* hand-written seeds, then the last generated guesses, which win where both name a node;
+* a guess on a node that no longer exists is skipped with a warning
 .include bench/cav_nodeset_seed.spice
+.include bench/cav_nodeset.spice
 
 VDD vdd 0 {vdd}
 VLIGHT light 0 1.0

@@ -160,6 +160,14 @@ each made Newton miss the working point at typical and slow_cold (``loops``, op)
 pulse leaves the boost firmly off in DC, and the loops bench gives the wake logic starting
 guesses.
 
-What remains is the relaxation of the dark chain from the boost, the dark mirror diode and
-then the N flip diode, each with its own C n U_T / I (about 0.6 ms and 0.5 ms at 340 pA,
-typical), followed by S and the array input.
+The output now comes within 1 % of its final value 5.57 ms after leaving power-down at
+typical, 5.63 ms at slow_cold, 5.52 ms at slow_hot and 4.71 ms at fast_hot (``system``,
+schematic), against 12.0 ms, more than 16 ms, 9.1 ms and 6.8 ms before; the first form, with
+its own S replica, gave 5.53 ms at slow_cold. The 5 ms target is still missed at typical and
+at both slow corners. What remains is the
+relaxation of the dark chain from the boost: the dark mirror diode and then the N flip diode,
+each with its own C n U_T / I (about 0.6 ms and 0.5 ms at 340 pA, typical), followed by S and
+the array input, so that the output dips about 4 % below its final value 4 ms after the edge
+and takes another 1.5 ms to come back. The followers also carry about twice their final
+current until the window ends, which holds the dark mirror diode off its level; the cause
+has not been found yet.

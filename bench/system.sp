@@ -19,7 +19,7 @@ XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p
 .control
 set num_threads=1
 save v(iout) v(xfix.kl) v(xfix.kd) v(xfix.xtop.pd)
-tran 1u 79m 0 5u uic
+tran 1u 79m 0 10u uic
 let iout = v(iout) / 100k
 let kl = v(xfix.kl)
 let kd = v(xfix.kd)
@@ -28,7 +28,7 @@ wrdata system_tran.txt iout kl kd pd
 
 * the three modes again at gmin and abstol 100 times tighter
 option gmin=1e-17 abstol=1e-17
-tran 1u 32m 0 5u uic
+tran 1u 32m 0 10u uic
 let iout = v(iout) / 100k
 wrdata system_tight.txt iout
 .endc

@@ -173,6 +173,6 @@ System bench run time
 ---------------------
 With the entry logic and the medium to high change (79 ms simulated) the system bench
 took 13 minutes at typical and 14.5 minutes at fast_hot with a 2 us step cap. Its cap is
-now 10 us. The run then takes 9.5 minutes at typical and 10 at fast_hot, the function figure at fast_hot moved from 18.1
-to 14.8 pA (the array bias changed between the two runs) and every recorded time by under
-0.02 ms. This is still above the 8-minute aim.
+now 10 us. The run then takes 9.5 minutes at typical and 10 at fast_hot, the function
+figure at fast_hot moved from 18.1 to 14.8 pA (the array bias changed between the two
+runs) and every recorded time by under 0.02 ms. This is still above the 8-minute aim.

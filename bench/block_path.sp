@@ -26,7 +26,7 @@ let follower_vgs_10p_v = v(xfix.xtop.gl) - v(xfix.kl)
 let light_mirror_vsg_10p_v = v(vdd) - v(xfix.xtop.xcore.xl)
 let flip_vgs_10p_v = v(xfix.xtop.xcore.xn)
 let x10_vgs_10p_v = v(xfix.xtop.g10)
-let array_vsg_10p_v = v(vdd) - v(xfix.xtop.x10o)
+let array_vsg_10p_v = v(xfix.xtop.xout.vdda) - v(xfix.xtop.x10o)
 print s_10p_v follower_vgs_10p_v light_mirror_vsg_10p_v flip_vgs_10p_v x10_vgs_10p_v array_vsg_10p_v
 let dark_mirror_vsg_v = v(vdd) - v(xfix.xtop.xcore.xd)
 * a schematic device: on the extracted core this bench runs with --schematic
@@ -39,7 +39,7 @@ let s_1n_v = v(xfix.xtop.s)
 let follower_vgs_1n_v = v(xfix.xtop.gl) - v(xfix.kl)
 let light_mirror_vsg_1n_v = v(vdd) - v(xfix.xtop.xcore.xl)
 let x10_vgs_1n_v = v(xfix.xtop.g10)
-let array_vsg_1n_v = v(vdd) - v(xfix.xtop.x10o)
+let array_vsg_1n_v = v(xfix.xtop.xout.vdda) - v(xfix.xtop.x10o)
 print s_1n_v follower_vgs_1n_v light_mirror_vsg_1n_v x10_vgs_1n_v array_vsg_1n_v
 set s_1n = $&s_1n_v
 let vddv = v(vdd)
@@ -52,11 +52,11 @@ let s_1u_v = v(xfix.xtop.s)
 let follower_vgs_1u_v = v(xfix.xtop.gl) - v(xfix.kl)
 let light_mirror_vsg_1u_v = v(vdd) - v(xfix.xtop.xcore.xl)
 let x10_vgs_1u_v = v(xfix.xtop.g10)
-let array_vsg_1u_v = v(vdd) - v(xfix.xtop.x10o)
+let array_vsg_1u_v = v(xfix.xtop.xout.vdda) - v(xfix.xtop.x10o)
 let gl_1u_v = v(xfix.xtop.gl)
 let bl_minus_xl_1u_v = v(xfix.xtop.xcore.bl) - v(xfix.xtop.xcore.xl)
 let x10_unit_vds_1u_v = v(xfix.xtop.xx10.dxo)
-let array_unit_vsd_1u_v = v(vdd) - v(xfix.xtop.xout.dls)
+let array_unit_vsd_1u_v = v(xfix.xtop.xout.vdda) - v(xfix.xtop.xout.sh)
 let iout_1u_ua = v(iout) / 100k * 1e6
 print bl_minus_xl_1u_v x10_unit_vds_1u_v array_unit_vsd_1u_v iout_1u_ua
 print s_1u_v follower_vgs_1u_v light_mirror_vsg_1u_v x10_vgs_1u_v array_vsg_1u_v gl_1u_v

@@ -164,11 +164,11 @@ netlist is stale. With the missing loads in place the least margin moved from 60
 
 Step bench at slow_cold
 -----------------------
-The step bench takes 23 minutes at slow_cold, against about 2 minutes at the other
-corners, and its output is still outside the 1 % band at the end of the 4 ms window
-(row ``settling``, open). This one run sets the length of CI (32 to 35 minutes in our
-clean-clone runs, over the 30-minute aim). The cause of the slow cold step has not been
-traced yet, and it is not fixed.
+The step bench took 23 minutes at slow_cold, against about 2 minutes at the other
+corners, and its output was still outside the 1 % band at the end of the 4 ms window.
+This one run set the length of CI (32 to 35 minutes in our clean-clone runs, over the
+30-minute aim). The cause was the operating point (next entries but one): the transient
+fallback started the run at the beginning of a wake-up.
 
 Bench bias source on a fixed rail
 ---------------------------------
@@ -190,7 +190,10 @@ bench that solves an operating point now turns that fallback off (``optran 1 1 1
 0``) and prints no figure unless both cathodes sit within 50 mV of VREF. The starting
 guesses cover every node and follow the supply: ``make nodesets`` runs the op_guess bench
 at slow_cold, typical and fast_hot and writes bench/cav_nodeset.spice and its copy for
-the loops bench, each value chosen by {vdd} in the deck. From those guesses Newton
+the loops bench, one ``.if`` branch on {vdd} a supply. The values are plain numbers,
+because ngspice fails a deck on a ``.nodeset`` expression that names a missing node (as
+the core's inner nodes are when a planted layout fault breaks LVS), where it only warns
+on a plain value. From those guesses Newton
 converges in about 2 s at the corner they came from and about 7 s at the other
 temperature, against 26 to 45 s of gmin stepping before. The step bench then settles in
 0.588 ms at slow_cold (``step``, slow_cold, schematic).

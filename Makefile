@@ -44,18 +44,23 @@ netlists:
 nodesets: tools
 	$(PYTHON) -m cavlume.nodesets
 
-# each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings)
-CROSSING_BENCHES := block_ota block_eq block_bias block_path
+# each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings);
+# the blocks run as schematics, the core's own bench on its extraction
+CROSSING_BENCHES := block_ota block_eq block_bias block_path block_out
 CROSSING_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs
-crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/core_sub.log
 	@grep -H -e "=" -e "missed" -e "not measured" -e "rror" $^ | grep -v "^.*: *$$" || true
 
-build/crossings/%.log: tools
+build/crossings/core_sub.log: CROSSING_CONFIG = bench/crossings_core.toml
+build/crossings/core_sub.log: CROSSING_FLAGS =
+build/crossings/%.log: CROSSING_CONFIG ?= bench/crossings.toml
+build/crossings/%.log: CROSSING_FLAGS ?= --schematic
+build/crossings/%.log: tools layout
 	@mkdir -p build/crossings
 	@rm -f $@.part
 	@for corner in $(CROSSING_CORNERS); do \
 		echo "== $* $$corner" >> $@.part; \
-		$(SIGNOFF) sim bench/crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1 \
+		$(SIGNOFF) sim $(CROSSING_CONFIG) $* --corner $$corner --samples 0 $(CROSSING_FLAGS) >> $@.part 2>&1 \
 			|| echo "== $* $$corner: signoff sim exit $$?" >> $@.part; \
 	done
 	@mv $@.part $@

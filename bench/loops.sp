@@ -31,15 +31,6 @@ IP_LEVEL_SHIFT 0 x_level_shift DC 0 AC 0
 * least current: 10 pA, the least input, over dark and pedestal, high gain; greatest: 1 uA
 * of light, low gain. With no light at all the operating point fails at slow_cold.
 .include bench/cav_nodeset_open.spice
-* Newton from the working point at 1 nA alone misses the least current; these hand-written
-* guesses come after the generated ones and win
-.nodeset v(kl)=1.0 v(kd)=1.0 v(x_cathode_light)=1.65 v(x_cathode_dark)=1.6 v(glo)=1.65 v(gdo)=1.6
-.nodeset v(xip.s)=1.1 v(x_level_shift)=0.4 v(lso)=0.4 v(xip.x10o)={vdd-0.55}
-.nodeset v(xip.xcore.xl)={vdd-0.35} v(xip.xcore.bl)={vdd-0.35} v(xip.xcore.xd)={vdd-0.3} v(xip.xcore.bd)={vdd-0.3} v(xip.xcore.xn)=0.33 v(xip.xcore.bn)=0.33
-.nodeset v(x_eq_a)={vdd-0.9} v(gao)={vdd-0.9} v(x_eq_b)={vdd-0.9} v(gbo)={vdd-0.9} v(x_eq_c)=0.7 v(gco)=0.7
-* wake-up logic of cav_bias at rest: without these Newton tries the boosted bias and fails
-.nodeset v(xip.xbias.bkc)=0 v(xip.xbias.bst)=0 v(xip.xbias.bstb)={vdd} v(xip.xbias.npb)={vdd}
-.nodeset v(xip.xbias.timer)={vdd} v(xip.xbias.hold)=0 v(xip.xbias.holdb)={vdd}
 
 .control
 set num_threads=1

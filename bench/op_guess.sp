@@ -1,4 +1,4 @@
-* Operating point in high gain at 1 nA, written out as starting guesses for the other benches
+* Operating point in high gain at 10 pA, the least input, written out as starting guesses for the other benches
 .include spice/cav_core.spice
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
@@ -8,7 +8,7 @@
 .include bench/cav_nodeset.spice
 
 VDD vdd 0 {vdd}
-VLIGHT light 0 1.0
+VLIGHT light 0 0.01
 VGS2 gs2 0 0
 VGS1 gs1 0 {vdd}
 XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p

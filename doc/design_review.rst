@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by readers who had no part in it. They
 worked concrete cases through it (headroom, range, stability and start-up at the worst
 corner, mode sequences, the CPU time of the longest run) and reported only faults that
-they could show. A second reading added cases N1 and N2. The table keeps each finding,
+they could show. A second reading added cases N1 and N2. The first transistor cut was
+then measured at every corner, and R13 to R16 are the faults that drove the revision of
+the plan; R17 to R19 came from one fresh reading of the revised plan. The table keeps each finding,
 its fix in this design, and the run or test that covers it. Runs are named as
 configuration, bench and corner; the figures themselves are in the README and in
 ``spec/values.csv`` of the run.
@@ -38,9 +40,9 @@ configuration, bench and corner; the figures themselves are in the README and in
      - serious
      - In low gain the 110 idle PMOS units leak up to 30 nA into IOUT at fast_hot, and
        drive the load in power-down.
-     - Idle segments have their gates parked at the rail, their cascode gates at VDD and
-       their cascode sources steered to VSS; a header opens the array rail in power-down.
-     - ``block_path`` prints IOUT in low gain in the dark; rows ``function`` and
+     - The first cut steered idle segments at their cascodes, which made R13 and R17.
+       Segments are now selected at their unit gates behind one shared cascode (R13).
+     - ``block_out`` prints IOUT in each mode with no signal; rows ``function`` and
        ``idd_off``.
    * - R4
      - serious

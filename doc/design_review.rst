@@ -124,3 +124,71 @@ configuration, bench and corner; the figures themselves are in the README and in
        only the assertion of PD by about 10 us, and leaving 00 resets it at once.
      - Our own row ``pd_skew`` holds PD under 0.1 V during the skewed change in the
        ``system`` bench (0.22 to 0.34 mV); ``block_bias`` prints ``pd_glitch_v``.
+   * - R13
+     - serious
+     - At fast_hot in low gain in the dark the two idle array cascodes (gate and well at
+       3.6 V, drain at IOUT) put 0.69 nA of GIDL into IOUT, and in power-down the idle
+       units (gates at the floating rail, drains at VSS) draw 93 of the IP's 98 nA.
+     - Segments are selected at their unit gates. Every unit drain sits on one shared
+       node that reaches IOUT through one always-on cascode in its own well. Idle gates
+       rest at VDD, 0.3 to 0.54 V above the array rail, which a diode header holds below
+       VDD. In power-down the header opens and the rail, gate lines, shared node and
+       cascode gate go to VSS.
+     - ``block_out`` prints IOUT with no signal in each mode and the supply current of
+       each mode at every corner; rows ``function``, ``idd_off`` and ``idd_off_light``
+       at fast_hot (``system`` and ``power``).
+   * - R14
+     - serious
+     - At 1 uA and 3.0 V the light cascode (well on VDD) needs 0.91 to 1.01 V of V_SG,
+       which equaliser A cannot give from above its tail, so its loop gain falls to 0.06
+       (slow_cold) and 0.33 (slow_hot) and the loops bench reads no crossing.
+     - Both P cascodes, and the keep-alive pair into S, sit in their own wells on their
+       sources. A loop with a low-frequency gain under 10 counts as failed.
+     - ``loops`` prints eq A's distance from its floor at 1 uA and from its ceiling at
+       the least current, and each loop's low-frequency gain; row ``phase_margin`` at
+       every corner.
+   * - R15
+     - serious
+     - At slow_cold the equaliser outputs slew from their rails, the pedestal line is
+       still at 0.15 of its 0.49 V when the hold window ends, and S starts 0.30 V below
+       its level, so the wake-up takes over 16 ms and the system bench reads none of
+       its rows there.
+     - A pulse at the rising edge of PDB adds 100 nA to IBPED and gives the equalisers
+       41 times their tail for about 0.8 ms, so each equaliser finds its own chain's
+       level; GA and GB rest at VSS in power-down; S is held at IBLS through the window,
+       about 0.18 V above its level at 1 nA (typical).
+     - ``system`` prints ``wake_ms`` at every corner (target 5 ms, not yet met; listed in
+       ``signoff/pending``); rows ``function`` and ``pd_skew`` at slow_cold.
+   * - R16
+     - moderate
+     - The bench IBIAS source turns a 100 mV supply step into a 121 % bias step, and at
+       slow_cold the benches start from ngspice's transient fallback, the start of a
+       wake-up, so the step bench runs 23 minutes and reads nothing.
+     - The bench source's rail follows VDD. Every bench with an operating point turns
+       the fallback off and prints no figure with a cathode off VREF; full starting
+       guesses for three supplies come from ``make nodesets``.
+     - Rows ``settling`` and ``supply_step`` (stretch) at every corner; the CI time.
+   * - R17
+     - serious
+     - Idle unit drains held at the rail leave the idle cascode holding off 3.6 V
+       between rail and IOUT, 0.68 nA of GIDL into IOUT at fast_hot.
+     - No idle device faces IOUT (R13).
+     - ``block_out``; row ``function`` at fast_hot.
+   * - R18
+     - moderate
+     - Selecting the x100 segment shares about 100 pF of gate at the rail with the array
+       input, and only 10 nA brings it back, about 4.6 ms of near-zero output at
+       slow_cold.
+     - For about 0.4 ms after a segment is selected, a follower of the array input
+       drives its gate line; only then does the line join the input. The follower is on
+       only in that window.
+     - ``system`` adds a medium to high change at 1 nA and prints the time to 1 % after
+       each mode change; ``block_out`` prints the entry time.
+   * - R19
+     - minor
+     - With the bench source mended the supply bench still reads 6.4 %, mostly a spike
+       during the 1 us edge.
+     - The supply bench also steps IBIAS by 10 %, so that the supply and bias paths are
+       told apart.
+     - ``supply`` prints ``bias_shift_pct`` next to ``output_shift_pct``; row
+       ``supply_step`` (stretch).

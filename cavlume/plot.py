@@ -18,9 +18,8 @@ from cavlume.waves import read_wrdata  # noqa: E402
 
 STARTS = SYSTEM["starts"]
 MODE_GAIN = [(0, SYSTEM["wake"], None), (STARTS["high"], STARTS["medium"], 1000.0),
-             (STARTS["medium"], STARTS["low"], 100.0), (STARTS["low"], STARTS["high_again"], 10.0),
-             (STARTS["high_again"], STARTS["medium_again"], 1000.0),
-             (STARTS["medium_again"], STARTS["high_last"], 100.0), (STARTS["high_last"], SYSTEM["end"], 1000.0)]
+             (STARTS["medium"], STARTS["high_again"], 100.0), (STARTS["high_again"], STARTS["low"], 1000.0),
+             (STARTS["low"], STARTS["high_last"], 10.0), (STARTS["high_last"], SYSTEM["end"], 1000.0)]
 
 
 def find_run(folder):
@@ -46,8 +45,8 @@ def draw(path, out):
     top.plot(1e3 * t, 1e9 * referred, lw=1)
     top.set_ylabel("IOUT / gain (nA)")
     top.set_ylim(-0.2, 1.4)
-    labels = [("high", STARTS["high"]), ("medium", STARTS["medium"]), ("low", STARTS["low"]),
-              ("high", STARTS["high_again"]), ("med.", STARTS["medium_again"]), ("high", STARTS["high_last"]),
+    labels = [("high", STARTS["high"]), ("medium", STARTS["medium"]), ("high", STARTS["high_again"]),
+              ("low", STARTS["low"]), ("high", STARTS["high_last"]),
               ("dark", SYSTEM["dark"]), ("light", SYSTEM["light"])]
     for label, x in labels:
         top.text(1e3 * x + 0.5, 1.25, label, fontsize=8)

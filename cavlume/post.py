@@ -20,22 +20,20 @@ DARK_A = 500e-12
 # Event times of bench/system.sp, in seconds. The deck's PWL sources use the same times.
 SYSTEM = {
     "wake": 1e-3,
-    "starts": {"high": 1e-3, "medium": 16e-3, "low": 24e-3, "high_again": 32e-3, "medium_again": 40e-3,
-               "high_last": 46e-3},
-    "modes": {"high": (15.4e-3, 15.9e-3), "medium": (23.4e-3, 23.9e-3), "low": (31.4e-3, 31.9e-3)},
-    "skew": (16e-3, 16.2e-3),
+    "starts": {"high": 1e-3, "medium": 11e-3, "high_again": 16e-3, "low": 21e-3, "high_last": 26e-3},
+    "modes": {"high": (10.4e-3, 10.9e-3), "medium": (15.4e-3, 15.9e-3), "low": (25.4e-3, 25.9e-3)},
+    "skew": (11e-3, 11.2e-3),
     # each GS edge and the event after it
     "edges": {
-        "wake_high": (1e-3, 16e-3),
-        "high_medium": (16e-3, 24e-3),
-        "medium_low": (24e-3, 32e-3),
-        "low_high": (32e-3, 40e-3),
-        "high_medium_again": (40e-3, 46e-3),
-        "medium_high": (46e-3, 54e-3),
+        "wake_high": (1e-3, 11e-3),
+        "high_medium": (11e-3, 16e-3),
+        "medium_high": (16e-3, 21e-3),
+        "high_low": (21e-3, 26e-3),
+        "low_high": (26e-3, 31e-3),
     },
-    "dark": 54e-3,
-    "light": 64e-3,
-    "end": 79e-3,
+    "dark": 31e-3,
+    "light": 39e-3,
+    "end": 49e-3,
 }
 
 # Level before an edge and after it, averaged over this span ending 0.1 ms before the event.
@@ -147,8 +145,11 @@ def _system_figures(data):
 
 def system(folder):
     figures = _system_figures(read_wrdata(folder / "system_tran.txt", ["iout", "kl", "kd", "pd"]))
+    # the tight rerun covers the wake-up and the first high-gain reading
     tight = read_wrdata(folder / "system_tight.txt", ["iout"])
-    figures["gmin_shift_pa"] = abs(worst_signed(_mode_errors(tight["x"], tight["iout"])) - figures["error_pa"])
+    high_tight = input_referred_error_pa(window_mean(tight["x"], tight["iout"], *SYSTEM["modes"]["high"]),
+                                         GAIN["high"], LIGHT_A)
+    figures["gmin_shift_pa"] = abs(high_tight - figures["error_high_pa"])
     return figures
 
 

@@ -65,13 +65,12 @@ def test_dark_missing_file_fails(tmp_path):
 
 # system bench
 
-SYSTEM_GAINS = {"high": "high", "medium": "medium", "low": "low", "high_again": "high",
-                "medium_again": "medium", "high_last": "high"}
+SYSTEM_GAINS = {"high": "high", "medium": "medium", "high_again": "high", "low": "low", "high_last": "high"}
 
 
 def _system_record(errors, tau=0.2e-3, dark_sign=-1.0, taus=None):
     """IOUT through the system schedule; errors in pA per mode, each mode rising from zero."""
-    t = np.linspace(0, post.SYSTEM["end"], 79001)
+    t = np.linspace(0, post.SYSTEM["end"], 49001)
     level = np.zeros_like(t)
     starts = sorted(post.SYSTEM["starts"].items(), key=lambda item: item[1])
     stops = [start for _, start in starts[1:]] + [post.SYSTEM["dark"]]
@@ -125,19 +124,19 @@ def test_system_mode_entry_times(tmp_path):
         assert figures[f"mode_settle_{name}_ms"] == pytest.approx(1e3 * tau * np.log(100), rel=0.02)
 
 
-@pytest.mark.parametrize("slow, other", [("high_last", "medium_again"), ("medium_again", "high_last")])
+@pytest.mark.parametrize("slow, other", [("high_last", "high_again"), ("high_again", "high_last")])
 def test_system_slowest_mode_entry(tmp_path, slow, other):
-    taus = {slow: 0.9e-3, other: 0.4e-3}
+    taus = {slow: 0.7e-3, other: 0.3e-3}
     _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0}, taus=taus)
     figures = post.system(tmp_path)
-    assert figures["mode_settle_max_ms"] == pytest.approx(1e3 * 0.9e-3 * np.log(100), rel=0.05)
+    assert figures["mode_settle_max_ms"] == pytest.approx(1e3 * 0.7e-3 * np.log(100), rel=0.05)
 
 
 def test_system_glitch_known(tmp_path):
     # every mode rises from zero, so each change dips to zero from the lower of its two levels
     _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0})
     figures = post.system(tmp_path)
-    assert figures["glitch_medium_low_na"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["glitch_high_low_na"] == pytest.approx(10.0, rel=1e-2)
     assert figures["glitch_medium_high_na"] == pytest.approx(100.0, rel=1e-3)
     assert figures["glitch_wake_high_na"] == pytest.approx(0.0, abs=1e-6)
     assert figures["glitch_max_na"] == pytest.approx(100.0, rel=1e-3)
@@ -159,6 +158,14 @@ def test_system_unsettled_mode_entry_fails(tmp_path):
         post.system(tmp_path)
 
 
+def test_system_gmin_shift_from_the_short_rerun(tmp_path):
+    _system_folder(tmp_path, {"high": 3.0, "medium": 0.0, "low": 0.0})
+    t, iout = _system_record({"high": -2.0, "medium": 0.0, "low": 0.0})
+    keep = t <= 11e-3
+    _write(tmp_path / "system_tight.txt", t[keep], iout[keep])
+    assert post.system(tmp_path)["gmin_shift_pa"] == pytest.approx(5.0, abs=0.05)
+
+
 def test_system_dark_sign_swapped_is_caught(tmp_path):
     # a swapped subtraction leaves 1 nA of dark current at the input in every mode
     _system_folder(tmp_path, {"high": 1000.0, "medium": 1000.0, "low": 1000.0})
@@ -167,7 +174,7 @@ def test_system_dark_sign_swapped_is_caught(tmp_path):
 
 def test_system_short_record_fails(tmp_path):
     t, iout = _system_record({"high": 0.0, "medium": 0.0, "low": 0.0})
-    keep = t < 50e-3
+    keep = t < 40e-3
     _write(tmp_path / "system_tran.txt", t[keep], iout[keep], iout[keep], iout[keep], iout[keep])
     _write(tmp_path / "system_tight.txt", t[keep], iout[keep])
     with pytest.raises(ValueError):

@@ -255,3 +255,72 @@ took 13 minutes at typical and 14.5 minutes at fast_hot with a 2 us step cap. It
 now 10 us. The run then takes 9.5 minutes at typical and 10 at fast_hot, the function
 figure at fast_hot moved from 18.1 to 14.8 pA (the array bias changed between the two
 runs) and every recorded time by under 0.02 ms. This is still above the 8-minute aim.
+
+With the extracted core and the wake-up boost merged in, a full CI run took 22 minutes
+for the system bench at typical and slow_cold, and the hot corners did not finish within
+signoff's 30-minute time-out. About 2,000 to 3,000 time steps follow each GS edge and
+about 10,000 the wake-up; between events the 10 us cap sets the pace. A 50 us cap, and
+separately trtol = 7, both stopped the run with "timestep too small" on a photodiode
+junction at a GS edge (``system``, typical), so both stay as they were. The schedule now
+has one mode change fewer each way (high, medium with the skewed change, high, low, high,
+then dark and light; 49 ms instead of 79 ms), and the tight rerun covers the wake-up and
+the first high-gain reading (11 ms instead of 32 ms). The run then takes 11 minutes at
+typical (``system``, typical, with three other runs on the machine), and the
+configuration sets patience = 2 so that a hot corner under a full run is not cut off.
+
+Crossings of the ranges
+-----------------------
+``make -j4 crossings`` runs each block's shortest bench once at the crossings that the
+specification's ranges allow: slow and cold (slow_cold), fast and hot at 3.0 V
+(fast_hot_low), and the passives against the transistors (slow_cold_bcs, fast_hot_wcs,
+defined in ``bench/crossings.toml``). The blocks run as schematics; the core's own bench
+runs on its extraction (``bench/crossings_core.toml``). No block stopped working at any
+crossing, so no case was added as a row. The figures that move most are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - ``block_ota``, cathode loop margin, deg
+     - 85.0
+     - 83.9
+     - 83.9
+     - 85.0
+   * - ``block_eq``, eq A loop margin, deg
+     - 76.8
+     - 72.9
+     - 74.3
+     - 75.1
+   * - ``block_bias``, IBPED, nA
+     - 1.007
+     - 1.012
+     - 1.007
+     - 1.026
+   * - ``block_path``, S at 10 pA / 1 uA, V
+     - 1.19 / 1.83
+     - 0.75 / 1.50
+     - 1.19 / 1.83
+     - 0.75 / 1.50
+   * - ``block_path``, IOUT in low gain in the dark, pA
+     - 0.05
+     - 168
+     - 0.05
+     - 174
+   * - ``block_out``, IOUT with no signal in low gain, pA
+     - 0.05
+     - 152
+     - see the log
+     - see the log
+   * - ``core_sub``, subtraction error at S, pA (limit 10)
+     - 0.32
+     - 0.48
+     - 0.32
+     - 1.93
+
+The array's leakage into IOUT at the hot crossings (152 to 174 pA) is the same junction
+leakage that misses its own 100 pA budget at fast_hot (see Idle array units); it is 17 pA
+at the input in low gain and is listed in ``signoff/pending``.

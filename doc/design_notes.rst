@@ -313,8 +313,8 @@ crossing, so no case was added as a row. The figures that move most are below.
    * - ``block_out``, IOUT with no signal in low gain, pA
      - 0.05
      - 152
-     - see the log
-     - see the log
+     - 0.05
+     - 155
    * - ``core_sub``, subtraction error at S, pA (limit 10)
      - 0.32
      - 0.48

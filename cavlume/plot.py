@@ -58,7 +58,7 @@ def draw(path, out):
     bottom.set_xlabel("time (ms)")
     bottom.legend(fontsize=8, loc="center right")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Cavlume system bench, 1 nA light, schematic, typical", fontsize=10)
+    figure.suptitle("Cavlume system bench, 1 nA light, extracted core, typical", fontsize=10)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)

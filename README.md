@@ -21,9 +21,11 @@ Section 3.
 ```
 
 The review of the plan and what covers each finding are in
-[doc/design_review.rst](doc/design_review.rst), and the failures met while building the
-first cut in [doc/design_notes.rst](doc/design_notes.rst). The datasheet is not written
-yet; it stands in `signoff/pending`.
+[doc/design_review.rst](doc/design_review.rst), the failures met while building it in
+[doc/design_notes.rst](doc/design_notes.rst), and the drawn core in
+[doc/core_layout.rst](doc/core_layout.rst). The Verilog-A model and the datasheet are not
+written yet; they stand in `signoff/pending`. The IP has no logic: GS2 and GS1 are decoded
+by transistors in cav_bias, and the system bench covers the decode at every corner.
 
 ## Pins
 
@@ -38,91 +40,109 @@ yet; it stands in `signoff/pending`.
 
 ## Results
 
-All figures are from the schematic, before the core was drawn, made by
-`signoff run signoff/cavlume.toml` in CI (configuration cavlume); the bench and corner of
-each are named. The model row is not built. Rows still open are listed in
-`signoff/pending`.
+The figures below were made by one CI run of `signoff run signoff/cavlume.toml`
+(configuration cavlume) on a clean clone, with the core (cav_core) simulated on its
+extraction and every other block as its schematic. The bench and corner of each are
+named. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| dark_residual | within 50 pA, mean +/- 3 sigma | -26.0 to +30.3 pA | dark, typical at 70 C, 30 samples | met |
-| dark_residual_stretch | within 20 pA | -26.0 to +30.3 pA | dark, typical at 70 C, 30 samples | missed (stretch) |
-| cathode_match | within 10 mV, mean +/- 3 sigma | -5.1 to +6.4 mV | dark, typical at 70 C, 30 samples | met |
-| dark_gmin | at most 1 pA | 0.0029 pA | dark, every corner at 70 C | met |
-| function_typical | within 50 pA | -2.1 pA | system, typical | met |
-| function | within 50 pA | 84 pA at fast_hot, 1.8 pA at slow_hot, not read at slow_cold | system, every corner | open |
-| gain_error | at most 3 % | 0.10 % worst | transfer, every corner | met |
-| linearity | at most 1 % of full scale | 0.053 % worst | transfer, every corner | met |
-| settling | at most 1 ms | 0.61 ms typical, 0.76 ms slow_hot, not read at slow_cold | step, every corner | open |
-| pd_skew (own row) | PD at most 0.1 V in a skewed 01 to 10 change | 0.34 mV worst | system, every corner but slow_cold | open |
-| idd_off_light (own row) | at most 50 nA, 1 uA of light | 97 nA | power, fast_hot | open |
-| phase_margin | at least 50 deg | 60.5 deg typical, 57.2 deg fast_hot, not read at 3.0 V | loops, every corner | open |
-| idd_dark | at most 8 uA | 2.49 uA | power, typical | met |
-| idd_off | at most 50 nA | 98 nA | power, fast_hot | open |
+| dark_residual | within 50 pA, mean +/- 3 sigma | -34.8 to +29.4 pA | dark, typical at 70 C, 30 samples | met |
+| dark_residual_stretch | within 20 pA | -34.8 to +29.4 pA | dark, typical at 70 C, 30 samples | missed (stretch) |
+| cathode_match | within 10 mV, mean +/- 3 sigma | -5.6 to +6.3 mV | dark, typical at 70 C, 30 samples | met |
+| dark_gmin | at most 1 pA | 0.0035 pA worst | dark, every corner at 70 C | met |
+| dark_typical (own row) | within 50 pA | 0.05 pA | dark, typical at 70 C, no mismatch | met |
+| function_typical | within 50 pA | 1.41 pA | system, typical | met |
+| function | within 50 pA | @FUNC@ | system, every corner | met |
+| gain_error | at most 3 % | 0.10 % worst (slow_hot) | transfer, every corner | met |
+| linearity | at most 1 % of full scale | 0.016 % worst (fast_hot) | transfer, every corner | met |
+| settling | at most 1 ms | 0.65 / 0.62 / 0.79 / 0.71 ms | step, typical / slow_cold / slow_hot / fast_hot | met |
+| phase_margin | at least 50 deg | 60.5 / 63.5 / 63.5 / 57.3 deg | loops, typical / slow_cold / slow_hot / fast_hot | met |
+| pd_skew (own row) | PD at most 0.1 V in a skewed 01 to 10 change | @SKEW@ | system, every corner | met |
+| idd_dark | at most 8 uA | 2.64 uA | power, typical | met |
+| idd_off | at most 50 nA | 2.84 nA | power, fast_hot | met |
+| idd_off_light (own row) | at most 50 nA, 1 uA of light | 2.72 nA | power, fast_hot | met |
 | model_agreement | at most 2 % of reading | not built | model | open |
-| supply_step | at most 1 % | 54 to 59 % at typical and hot, 70646 % at slow_cold | supply, every corner | missed (stretch) |
+| supply_step | at most 1 % | 2.77 / 3.44 / 2.83 / 2.23 % | supply, typical / slow_cold / slow_hot / fast_hot | missed (stretch) |
+
+The drawn core's own configuration, `signoff/core.toml`, is in the same CI run: DRC with
+no violation in the kit's deck, an LVS match, and its row, the subtraction error at S
+(within 10 pA), at @SUB@ pA over typical, slow_cold, slow_hot and fast_hot at 70 C.
+Both planted faults of `signoff/cavlume.toml` (the core's inputs swapped at its instance,
+and the dark cascode drawn onto S in the layout script) fail the dark_typical row, and
+the planted layout fault of `signoff/core.toml` (a cascode well drawn on VDD) fails LVS.
 
 Recorded figures (not locked), from the same run unless named:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| wake from power-down, ms (system) | 12.0 | not read | 9.1 | 6.8 |
-| dark to light, ms (system) | 5.4 | not read | 6.6 | 5.8 |
-| fall 10 nA to 1 nA, ms (step) | 3.0 | not read | 4.2 | 3.5 |
-| release from 2 uA, ms (step) | 6.0 | not read | 3.2 | 6.4 |
-| lowest cathode voltage, V (system) | -0.036 | not read | -0.034 | -0.024 |
-| largest PD during the skewed 01 to 10 change, mV (system) | 0.28 | not read | 0.22 | 0.34 |
-| node S at 10 pA / 1 nA / 1 uA, V (block_path, `signoff sim`) | 1.00 / 1.13 / 1.68 | no operating point | not run | 0.76 / 0.90 / 1.50 |
-| pedestal per cathode, pA (block_path, `signoff sim`) | 253 | no operating point | not run | 257 |
-| IOUT in low gain in the dark, pA (block_path, `signoff sim`, first-cut array) | 10.9 | no operating point | not run | 896 |
-| array leakage into IOUT, low / high gain, no signal, pA (block_out, `signoff sim`) | 1.2 / 3.9 | 0.05 / 1.3 | 123 / 114 | 155 / 139 |
-| array supply current, high gain / power-down, nA (block_out, `signoff sim`) | 65.6 / 0.013 | 65.7 / 0.0001 | 64.1 / 0.032 | 65.8 / 0.74 |
+| wake from power-down to 1 %, ms (system; target 5) | 5.92 | 5.99 | @WAKESH@ | @WAKEFH@ |
+| slowest mode change to 1 %, ms (system) | 1.01 | 0.92 | @MODESH@ | @MODEFH@ |
+| dark to light, ms (system) | 5.35 | 5.11 | @DLSH@ | @DLFH@ |
+| largest PD during the skewed 01 to 10 change, mV (system) | 1.5 | 1.3 | @PDSH@ | @PDFH@ |
+| lowest cathode voltage, V (system) | -0.011 | -0.013 | @KSH@ | @KFH@ |
+| fall 10 nA to 1 nA, ms (step) | 3.04 | 2.90 | 4.25 | 3.56 |
+| release from 2 uA, ms (step) | 5.89 | 5.49 | 4.35 | 6.31 |
+| output shift for a 10 % IBIAS step, peak, % (supply) | 3.98 | 4.33 | 3.99 | 3.58 |
+| eq A distance from its floor at 1 uA / ceiling at the least current, mV (loops) | 296 / 631 | 209 / 847 | 262 / 599 | 388 / 410 |
+| least low-frequency loop gain (loops) | 4062 | 3973 | 3995 | 1565 |
+| array leakage into IOUT, low / high gain, no signal, pA (block_out, `signoff sim`, budget 100) | 1.2 / 3.9 | 0.05 / 1.3 | 123 / 114 | 155 / 139 |
 | array full-scale compliance in low gain, V (block_out, `signoff sim`) | 2.26 | 1.89 | 1.91 | 2.64 |
-| array entry, medium to high, time to 1 %, ms (block_out, `signoff sim`) | 0.90 | 0.86 | 0.92 | 0.96 |
 
-The block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`, `block_out`) print the
-figures of each block that no row locks; `signoff run` skips them, so they are run with
-`signoff sim signoff/cavlume.toml BENCH --corner CORNER`. `block_path` probes a schematic
-device of the core, so it takes `--schematic`.
+The glitches on IOUT at the GS edges last microseconds: up to 1.4 uA at a mode change and
+about 24 uA at wake-up (system, typical), when the selected gate line starts from VSS. The
+block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`, `block_out`) print
+the figures of each block that no row locks; `signoff run` skips them, so they are run
+with `signoff sim signoff/cavlume.toml BENCH --corner CORNER` (`block_path` probes a
+schematic device of the core, so it takes `--schematic`). `make crossings` runs them at
+the crossings of the specification's ranges; the results are in the design notes.
+
+Our own measurement of two kit rules on the drawn core (`make rules`, `cavlume/kitrules.py`,
+on build/layout/cav_core.gds): every N+ active outside an NWell lies within 11 um of a
+substrate tie (LU.b allows 20 um), and the least space beside a wide line is 0.50 um on
+Metal2 (rule 0.24 um), 0.60 um on Metal3 (0.24 um) and 1.0 um on Metal5 (0.24 um); no wide
+Metal1, Metal4 or TopMetal2 line has a neighbour within 2 um of its rule.
 
 ## Drawn core
 
 The core (cav_core: both chains, node S and the three equalisers) is drawn from the kit's
 device cells by `layout/cav_core.py` and simulated on its extraction in every bench of
-`signoff/cavlume.toml`. It has its own configuration, `signoff/core.toml`, with DRC, LVS,
-extraction, a planted layout fault and one row, the subtraction error at S (within 10 pA;
-0.3 to 1.9 pA over the corners at 70 C). On the extracted core the dark bench gives a
-residual from -30.8 to +35.7 pA (typical, 70 C, 30 samples). How it is drawn and its
-figures are in [doc/core_layout.rst](doc/core_layout.rst).
+`signoff/cavlume.toml`. How it is drawn and its own figures are in
+[doc/core_layout.rst](doc/core_layout.rst).
 
 ![cav_core layout](doc/img/cav_core_layout.png)
 
-The main plot (`make sim`, system bench, typical, schematic) shows the input-referred
-output through power-down, the three modes, dark and light again:
+The main plot (system bench, typical, from the CI run above, extracted core) shows the
+input-referred output through power-down, the modes, dark and light again:
 
 ![System bench at typical](doc/img/system_typical.png)
 
 
 ## Use
 
-Two commands do everything; `make layout` alone draws the core into
-`build/layout/cav_core.gds` and its picture into `doc/img/cav_core_layout.png`.
+Two commands do everything:
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit (system bench) at typical with the bench defaults, and writes the main plot to `doc/img/system_typical.png` |
-| `make test` | runs the Python tests (pytest), draws the core (`make layout`), then runs `signoff run` whole on every configuration in `signoff/` |
+| `make test` | runs the Python tests (pytest), draws the core and measures our two rules on it, then runs `signoff run` whole on every configuration in `signoff/` |
+
+Other targets serve the work on the design:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the core into `build/layout/cav_core.gds` and its picture into `doc/img/cav_core_layout.png` |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
+| `make netlists` | regenerates `bench/cav_top_open.spice`, the loops bench's netlist, from `spice/`; a pytest case fails while it is stale |
+| `make nodesets` | regenerates the starting guesses `bench/cav_nodeset.spice` and `bench/cav_nodeset_open.spice` from the op_guess bench at three supplies; run it after a circuit change |
+| `make -j4 crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 
 `make test` needs the `signoff` sign-off command, which judges what the project built
 over the corners, the mismatch runs and the planted faults; only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which CI prints. Besides signoff, the project needs ngspice 45 with the
-IHP SG13G2 kit under `$PDK_ROOT`, KLayout, GNU make and Python 3 with numpy, scipy, matplotlib and
-pytest; `.ci/run` installs the Python packages.
-
-The loops bench opens every feedback loop of cav_top with a probe. Its netlist,
-`bench/cav_top_open.spice`, is generated from `spice/` by `make netlists` and committed;
-a pytest case fails while it is stale.
+IHP SG13G2 kit under `$PDK_ROOT`, KLayout, GNU make and Python 3 with numpy, scipy,
+matplotlib, pytest and the klayout module; `.ci/run` installs the Python packages.
 
 ## Files
 
@@ -130,7 +150,7 @@ a pytest case fails while it is stale.
 |---|---|
 | `spice/` | one block a file: cav_ota, cav_eqn, cav_eqp, cav_chains, cav_x10, cav_out, cav_bias, and the levels cav_core and cav_top |
 | `layout/` | the core's layout script: device table, placement table, wiring |
-| `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture) and the operating-point guesses; `cav_top_open.spice` is generated (see below) |
-| `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the main plot, and the generator of the loops bench netlist |
+| `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture), the crossings configurations and the operating-point guesses; `cav_top_open.spice` and `cav_nodeset*.spice` are generated (see above), `cav_nodeset_seed.spice` is hand-written |
+| `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the main plot, our rule measurement on the layout, and the generators of the loops bench netlist and the starting guesses |
 | `tests/` | pytest tests of the measurements; `tests/cases` holds their input files, `tests/faults` the planted faults |
 | `signoff/` | the sign-off configurations (cavlume, and core for the drawn core), the locked limits (an unchanged copy) and the pending list |

@@ -265,8 +265,11 @@ junction at a GS edge (``system``, typical), so both stay as they were. The sche
 has one mode change fewer each way (high, medium with the skewed change, high, low, high,
 then dark and light; 49 ms instead of 79 ms), and the tight rerun covers the wake-up and
 the first high-gain reading (11 ms instead of 32 ms). The run then takes 11 minutes at
-typical (``system``, typical, with three other runs on the machine), and the
-configuration sets patience = 2 so that a hot corner under a full run is not cut off.
+typical (``system``, typical, with three other runs on the machine) and about 16 minutes
+at typical and slow_cold in a full CI run, but slow_hot and fast_hot still ran for more
+than 35 minutes there. Why the hot corners take twice as long is not traced yet; the
+configuration sets patience = 3 so that they are not cut off, and the CI run stays over
+its 30-minute aim.
 
 Crossings of the ranges
 -----------------------

@@ -24,8 +24,10 @@ let kd = v(xfix.kd)
 let pd = v(xfix.xtop.pd)
 wrdata system_tran.txt iout kl kd pd
 
-* the wake-up and the first high-gain reading again at gmin and abstol 100 times tighter
-option gmin=1e-17 abstol=1e-17
+* the wake-up and the first high-gain reading again at gmin and abstol 100 times tighter;
+* chgtol goes down with them to 1e-16, since at 1e-15 the slow_cold wake-up stalls in
+* 1e-14 s steps, and at 1e-17 the hot ones do
+option gmin=1e-17 abstol=1e-17 chgtol=1e-16
 tran 1u 11m 0 10u uic
 let iout = v(iout) / 100k
 wrdata system_tight.txt iout

@@ -64,7 +64,8 @@ Transients stopped with "timestep too small" at the GS edges (on the mode decode
 inverter) and at wake-up (on the photodiode junction). The kit's rppd in the bench IBIAS
 source did the same. We set chgtol = 1e-17 in the sign-off options, keep Gear
 integration with a 2 us step cap, and use a plain resistor in the bench source (no rshunt
-is set). Benches that start in power-down ramp VDD from 0 V with no operating point,
+is set). That chgtol later stalled the hot corners (see System bench run time); the
+options now carry chgtol = 1e-15. Benches that start in power-down ramp VDD from 0 V with no operating point,
 since a powered-down IP is held only by leakage and its operating point often fails.
 
 Node S after power-down
@@ -267,9 +268,23 @@ then dark and light; 49 ms instead of 79 ms), and the tight rerun covers the wak
 the first high-gain reading (11 ms instead of 32 ms). The run then takes 11 minutes at
 typical (``system``, typical, with three other runs on the machine) and about 16 minutes
 at typical and slow_cold in a full CI run, but slow_hot and fast_hot still ran for more
-than 35 minutes there. Why the hot corners take twice as long is not traced yet; the
-configuration sets patience = 3 so that they are not cut off, and the CI run stays over
-its 30-minute aim.
+than 35 minutes there.
+
+The hot corners did not run slowly: they stalled. Rerun by hand at fast_hot, the
+transient reached 1.1208 ms, just after GS1 rises, with both cathodes coming up from 0 V
+through about 0.09 V, and then cycled between steps of 1e-14 and 4e-14 s with no node
+moving by more than microvolts; after 90 minutes it had not gone further. Copies of the
+deck run to 1.14 ms showed the cause: with chgtol = 1e-17 the truncation error of the
+photodiode's kit junction at 70 C (the 52 um square dantenna) is never met, while
+chgtol = 1e-15, trapezoidal integration, reltol = 1e-3, or a plain 2 pF capacitor in place
+of the junction each let the run through. The junction capacitance is part of the bench
+photodiode, so we kept it and set chgtol = 1e-15 in both configurations. The tight rerun
+of the system bench (gmin and abstol at 1e-17) then stalled the same way at slow_cold
+between 2 and 3 ms with chgtol = 1e-15, and at the hot corners with 1e-17, and ran at
+every corner with 1e-16, which the bench now sets for that rerun. The system bench then
+takes 7 to 8 minutes at each corner with three others on the machine (``system``,
+typical 496 s, slow_hot 438 s, fast_hot 442 s; schematic blocks around the extracted
+core), and the figures at typical did not move (function 1.41 pA, PD skew 1.5 mV).
 
 Crossings of the ranges
 -----------------------

@@ -4,15 +4,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff layout rules netlists nodesets crossings tools clean
+.PHONY: all sim test pytest signoff layout model rules netlists nodesets crossings tools clean
 
 all: test
 
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # whole circuit at typical, and the main plot
-sim: tools layout
+sim: tools layout model
 	$(SIGNOFF) sim signoff/cavlume.toml system --corner typical --samples 0
 	$(PYTHON) -m cavlume.plot build/signoff/cavlume.sim.system/spec/system doc/img/system_typical.png
 
@@ -22,7 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the drawn core is built first
-signoff: tools layout
+signoff: tools layout model
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit $$?; \
@@ -31,6 +32,14 @@ signoff: tools layout
 # drawn core: build/layout/cav_core.gds and its picture doc/img/cav_core_layout.png
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/cav_core.py
+
+# Verilog-A model of cav_top, loaded by every ngspice run of signoff/cavlume.toml ([spice] osdi)
+model: build/model/cavlume.osdi
+
+build/model/cavlume.osdi: model/cavlume.va
+	@command -v $(OPENVAF) >/dev/null || { echo "missing tool: $(OPENVAF)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # our own measurement of LU.b and the wide-metal spacing on the drawn core
 rules: layout
@@ -41,7 +50,7 @@ netlists:
 	$(PYTHON) -m cavlume.loopnet
 
 # committed starting guesses, from the op_guess bench at three supplies; rerun after a circuit change
-nodesets: tools
+nodesets: tools model
 	$(PYTHON) -m cavlume.nodesets
 
 # each block's shortest bench at the crossings of the ranges, outside CI (make -j4 crossings);
@@ -55,7 +64,7 @@ build/crossings/core_sub.log: CROSSING_CONFIG = bench/crossings_core.toml
 build/crossings/core_sub.log: CROSSING_FLAGS =
 build/crossings/%.log: CROSSING_CONFIG ?= bench/crossings.toml
 build/crossings/%.log: CROSSING_FLAGS ?= --schematic
-build/crossings/%.log: tools layout
+build/crossings/%.log: tools layout model
 	@mkdir -p build/crossings
 	@rm -f $@.part
 	@for corner in $(CROSSING_CORNERS); do \

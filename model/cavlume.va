@@ -1,0 +1,101 @@
+// Cavlume ambient-light front end, model of cav_top
+`include "constants.vams"
+`include "disciplines.vams"
+
+module cavlume(KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS);
+    inout KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS;
+    electrical KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS;
+    // S current in nA, IOUT in uA
+    electrical ns, no;
+
+    // signal path, fitted at each corner by `python3 -m cavlume.model`
+    parameter real ratio = 1.0 from (0:inf);        // S current per light-minus-dark current
+    parameter real x10_gain = 10.0 from (0:inf);    // x10 output per S current
+    parameter real seg_high = 100.0 from (0:inf);   // IOUT per array input, x100 segment
+    parameter real seg_medium = 10.0 from (0:inf);  // x10 segment
+    parameter real seg_low = 1.0 from (0:inf);      // x1 segment
+    parameter real offset = 0.0;                    // A out of S at zero light, less the keep-alive
+    parameter real i_ka = 50e-12 from [0:inf);      // keep-alive into S
+    parameter real i_ret = 500e-12 from [0:inf);    // keep-alive return into the array input
+
+    // cathode loops
+    parameter real g_cath = 1e-4 from (0:inf);      // cathode to VREF while awake
+    parameter real g_clamp = 1e-5 from (0:inf);     // cathode clamp to VSS in power-down
+
+    // settling
+    parameter real tau_s = 0.47e-3 from (0:inf);    // S node at 1 nA; falls as 1/current
+    parameter real i_s_min = 10e-12 from (0:inf);   // least current that sets the S pole
+    parameter real tau_out = 20e-6 from (0:inf);    // array and output
+
+    // output compliance
+    parameter real v_comp = 1.04 from (0:inf);      // VDD - V(IOUT) where IOUT is 1 % short
+    parameter real v_soft = 0.1 from (0:inf);
+
+    // supply and bias
+    parameter real idd_high = 2.64e-6 from [0:inf); // static supply current by mode, dark
+    parameter real idd_medium = 2.64e-6 from [0:inf);
+    parameter real idd_low = 2.64e-6 from [0:inf);
+    parameter real idd_off = 2.8e-9 from [0:inf);   // power-down
+    parameter real r_ibias = 1.5e6 from (0:inf);    // IBIAS input while awake
+    parameter real g_off = 1e-12 from (0:inf);      // opened inputs in power-down
+
+    // mode decode
+    parameter real v_gs_soft = 0.05 from (0:inf);
+
+    real vdd, g2, g1, w_high, w_medium, w_low, on, off;
+    real i_kl, i_kd, i_s, g_s, s_pos, i_x, i_in, i_in_pos, seg, i_target, comp;
+
+    analog begin
+        vdd = V(VDD, VSS);
+
+        // GS decode: 01 high, 10 medium, 11 low, 00 power-down
+        g2 = 0.5 * (1.0 + tanh((V(GS2, VSS) - 0.5 * vdd) / v_gs_soft));
+        g1 = 0.5 * (1.0 + tanh((V(GS1, VSS) - 0.5 * vdd) / v_gs_soft));
+        w_high = (1.0 - g2) * g1;
+        w_medium = g2 * (1.0 - g1);
+        w_low = g2 * g1;
+        on = w_high + w_medium + w_low;
+        off = 1.0 - on;
+
+        // cathodes held at VREF, fed from VDD through the followers; clamped in power-down
+        i_kl = on * g_cath * (V(VREF, VSS) - V(KL, VSS));
+        i_kd = on * g_cath * (V(VREF, VSS) - V(KD, VSS));
+        I(VDD, KL) <+ i_kl;
+        I(VDD, KD) <+ i_kd;
+        I(KL, VSS) <+ off * g_clamp * V(KL, VSS);
+        I(KD, VSS) <+ off * g_clamp * V(KD, VSS);
+
+        // S: light minus dark through the chains, keep-alive and offset
+        i_s = on * (ratio * (i_kl - i_kd) + i_ka + offset);
+
+        // S pole, tau_s at 1 nA and shorter in proportion to the current
+        g_s = (abs(V(ns)) + 1e9 * i_s_min) + off * 1e3;
+        I(ns) <+ 1e-9 * g_s * (V(ns) - 1e9 * i_s);
+        I(ns) <+ ddt(1e-9 * tau_s * V(ns));
+
+        // x10 stage; its input diode passes no negative current
+        s_pos = 0.5e-9 * (V(ns) + sqrt(V(ns) * V(ns) + 1e-6));
+        i_x = x10_gain * s_pos;
+
+        // array input after the return, and the selected segment
+        i_in = i_x - i_ret;
+        i_in_pos = 0.5 * (i_in + sqrt(i_in * i_in + 1e-24));
+        seg = w_high * seg_high + w_medium * seg_medium + w_low * seg_low;
+        i_target = on * seg * i_in_pos;
+
+        // output pole
+        I(no) <+ 1e-6 * (V(no) - 1e6 * i_target);
+        I(no) <+ ddt(1e-6 * tau_out * V(no));
+
+        // output compliance: 1 % short at VDD - v_comp
+        comp = 0.5 * (1.0 - tanh((V(IOUT, VSS) - vdd + v_comp) / v_soft - 2.3));
+        I(VDD, IOUT) <+ 1e-6 * V(no) * comp;
+
+        // supply: static part by mode, chain copies and the x10 output
+        I(VDD, VSS) <+ w_high * idd_high + w_medium * idd_medium + w_low * idd_low + off * idd_off
+                       + on * (i_kl + i_kd + i_x);
+
+        // IBIAS sunk while awake, opened in power-down
+        I(IBIAS, VSS) <+ (on / r_ibias + off * g_off) * V(IBIAS, VSS);
+    end
+endmodule

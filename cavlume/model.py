@@ -29,6 +29,8 @@ CARD = "cavlume_card.spice"
 SWEEP_TOP = 11
 LIGHT_NA = "(v(sw) >= 0 ? 0.1 * pow(100, v(sw) / 11) : 0)"
 
+MODES = ("high", "medium", "low")
+
 # x10 output returned into the array input, and the signal scale of each segment's sweep:
 # the upper two decades of its mode's range, 100 nA to 10 uA at IOUT
 RETURN_SINK_A = 500e-12
@@ -316,10 +318,11 @@ set num_threads=1
 optran 1 1 1 0 10u 0
 op
 {_CATHODE_CHECK.format(kl="xfix.kl", kd="xfix.kd")}
-save v(iout)
+save v(iout) v(vdd)
 dc vsw {SWEEP_TOP} 0 -1
 let iout = v(iout) / 100k
 wrdata model_top.txt iout
+{_SUPPLY_BY_MODE.format(name="model_top")}
 .endc
 .end
 """
@@ -346,14 +349,33 @@ XFIX vdd 0 light gs2 gs1 iout cav_fixture_model idark70=500p
 set num_threads=1
 op
 {_CATHODE_CHECK.format(kl="xfix.kl", kd="xfix.kd")}
-save v(iout)
+save v(iout) v(vdd)
 dc vsw {SWEEP_TOP} 0 -1
 let iout = v(iout) / 100k
 wrdata model_va.txt iout
+{_SUPPLY_BY_MODE.format(name="model_va")}
 .endc
 .end
 """
 
+
+# supply current in each mode at the least light, one operating point each
+_SUPPLY_BY_MODE = """let vddv = v(vdd)[0]
+set vhi = $&vddv
+save i(vdd)
+alter vsw dc=0
+op
+let idd = -i(vdd)
+wrdata {name}_idd_high.txt idd
+alter vgs2 dc=$vhi
+alter vgs1 dc=0
+op
+let idd = -i(vdd)
+wrdata {name}_idd_medium.txt idd
+alter vgs1 dc=$vhi
+op
+let idd = -i(vdd)
+wrdata {name}_idd_low.txt idd"""
 
 # no figure from a fallback or with a cathode loop off
 _CATHODE_CHECK = """let cathode_error = max(abs(v({kl}) - 1.0), abs(v({kd}) - 1.0))
@@ -418,6 +440,17 @@ def read_out(folder, vdd):
     return segments, compliance_margin(data["x"], data["iout"], vdd)
 
 
+def read_supply(folder, name):
+    """Supply current of the fixture in each mode, A."""
+    supply = {}
+    for mode in MODES:
+        data = read_wrdata(folder / f"{name}_idd_{mode}.txt", ["idd"])
+        if data["idd"].size != 1:
+            raise ValueError(f"{name}_idd_{mode}: expected one operating point, got {data['idd'].size} values")
+        supply[mode] = float(data["idd"][0])
+    return supply
+
+
 def read_sweep(folder, name):
     data = read_wrdata(folder / f"{name}.txt", ["iout"])
     index = _sweep_index(data, name, range(SWEEP_TOP, -1, -1))
@@ -452,10 +485,11 @@ def run(environment):
     simulate(folder, "model_out", out_deck(paths))
     segments, v_comp = read_out(folder, vdd)
 
-    # fitted card
+    # fitted card; the static supply currents are read against the model run without them
     parameters = {"ratio": ratio, "x10_gain": x10_gain, "offset": offset,
                   "seg_high": segments["high"][0], "seg_medium": segments["medium"][0],
                   "seg_low": segments["low"][0], "i_ret": segments["high"][1], "v_comp": v_comp}
+    parameters.update({f"idd_{mode}": 0.0 for mode in MODES})
     paths["card"] = folder / CARD
     paths["card"].write_text(card(parameters, corner))
 
@@ -467,14 +501,19 @@ def run(environment):
     if not np.array_equal(light, light_model):
         raise ValueError("the model and the transistors were swept over different light")
     worst, k = error_pct(model, transistors)
+    supply = read_supply(folder, "model_top")
+    rest = read_supply(folder, "model_va")
+    parameters.update({f"idd_{mode}": supply[mode] - rest[mode] for mode in MODES})
+    paths["card"].write_text(card(parameters, corner))
 
     figures = {"error_pct": worst, "error_at_na": float(light[k]), "ratio": ratio, "x10_gain": x10_gain,
                "seg_high": segments["high"][0], "seg_medium": segments["medium"][0], "seg_low": segments["low"][0]}
     for mode, segment in (("high", "high"), ("medium", "medium"), ("low", "low")):
         figures[f"gain_{mode}"] = ratio * x10_gain * segments[segment][0]
     figures.update({"offset_pa": 1e12 * offset, "x10_zero_pa": 1e12 * x10_zero,
-                    "i_ret_pa": 1e12 * segments["high"][1], "v_comp_v": v_comp,
-                    "run_s": time.monotonic() - start})
+                    "i_ret_pa": 1e12 * segments["high"][1], "v_comp_v": v_comp})
+    figures.update({f"idd_{mode}_ua": 1e6 * parameters[f"idd_{mode}"] for mode in MODES})
+    figures["run_s"] = time.monotonic() - start
     return figures
 
 

@@ -78,7 +78,8 @@ configuration, bench and corner; the figures themselves are in the README and in
      - A model fitted on gain alone misses the hot-corner offset by 10% of the model
        row's allowance.
      - The model takes an offset term from the core at zero light at each corner.
-     - Not built yet; listed in ``signoff/pending``.
+     - ``model`` fits the offset out of S at zero light on the extracted core at each
+       corner; row ``model_agreement``.
    * - R9
      - moderate
      - An equaliser with a 100 nA tail on 0.2 pF crosses near 0.95 Mrad/s with 9 degrees

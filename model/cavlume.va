@@ -8,33 +8,35 @@ module cavlume(KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS);
     // S current in nA, IOUT in uA
     electrical ns, no;
 
-    // signal path, fitted at each corner by `python3 -m cavlume.model`
-    parameter real ratio = 1.0 from (0:inf);        // S current per light-minus-dark current
-    parameter real x10_gain = 10.0 from (0:inf);    // x10 output per S current
-    parameter real seg_high = 100.0 from (0:inf);   // IOUT per array input, x100 segment
-    parameter real seg_medium = 10.0 from (0:inf);  // x10 segment
-    parameter real seg_low = 1.0 from (0:inf);      // x1 segment
-    parameter real offset = 0.0;                    // A out of S at zero light, less the keep-alive
-    parameter real i_ka = 50e-12 from [0:inf);      // keep-alive into S
-    parameter real i_ret = 500e-12 from [0:inf);    // keep-alive return into the array input
+    // Fitted at each corner by `python3 -m cavlume.model`; defaults from typical.
+    // signal path
+    parameter real ratio = 1.00004 from (0:inf);    // S current per light-minus-dark current
+    parameter real x10_gain = 10.0009 from (0:inf); // x10 output per S current
+    parameter real seg_high = 99.944 from (0:inf);  // IOUT per array input, x100 segment
+    parameter real seg_medium = 9.9957 from (0:inf); // x10 segment
+    parameter real seg_low = 1.00008 from (0:inf);  // x1 segment
+    parameter real offset = 0.394e-12;              // A out of S at zero light, less the keep-alive
+    parameter real i_ka = 50e-12 from [0:inf);      // keep-alive into S, design value
+    parameter real i_ret = 503.3e-12 from [0:inf);  // keep-alive return into the array input
 
     // cathode loops
     parameter real g_cath = 1e-4 from (0:inf);      // cathode to VREF while awake
     parameter real g_clamp = 1e-5 from (0:inf);     // cathode clamp to VSS in power-down
 
-    // settling
-    parameter real tau_s = 0.47e-3 from (0:inf);    // S node at 1 nA; falls as 1/current
+    // settling, not fitted: set against the step bench at typical, 1 to 10 nA within 1 %
+    // in 0.55 ms (transistors 0.65 ms) and 10 to 1 nA in 3.07 ms (3.04 ms)
+    parameter real tau_s = 0.7e-3 from (0:inf);     // S node at 1 nA; falls as 1/current
     parameter real i_s_min = 10e-12 from (0:inf);   // least current that sets the S pole
-    parameter real tau_out = 20e-6 from (0:inf);    // array and output
+    parameter real tau_out = 50e-6 from (0:inf);    // array and output
 
     // output compliance
-    parameter real v_comp = 1.04 from (0:inf);      // VDD - V(IOUT) where IOUT is 1 % short
+    parameter real v_comp = 1.052 from (0:inf);     // VDD - V(IOUT) where IOUT is 1 % short
     parameter real v_soft = 0.1 from (0:inf);
 
     // supply and bias
-    parameter real idd_high = 2.64e-6 from [0:inf); // static supply current by mode, dark
-    parameter real idd_medium = 2.64e-6 from [0:inf);
-    parameter real idd_low = 2.64e-6 from [0:inf);
+    parameter real idd_high = 1.540e-6 from [0:inf); // static supply current by mode, IBIAS aside
+    parameter real idd_medium = 1.540e-6 from [0:inf);
+    parameter real idd_low = 1.540e-6 from [0:inf);
     parameter real idd_off = 2.8e-9 from [0:inf);   // power-down
     parameter real r_ibias = 1.5e6 from (0:inf);    // IBIAS input while awake
     parameter real g_off = 1e-12 from (0:inf);      // opened inputs in power-down

@@ -327,3 +327,24 @@ crossing, so no case was added as a row. The figures that move most are below.
 The array's leakage into IOUT at the hot crossings (152 to 174 pA) is the same junction
 leakage that misses its own 100 pA budget at fast_hot (see Idle array units); it is 17 pA
 at the input in low gain and is listed in ``signoff/pending``.
+
+Model offset from the bench mirrors
+-----------------------------------
+The model bench first fed the core's IBPED (1 nA) and the array's IBKA (5 nA) through kit
+PMOS mirrors, as ``core_sub`` and ``block_out`` do. Each copy runs at a V_SD far from its
+diode's and comes out about 0.3 % high, so the keep-alive out of S read 50.58 pA and the
+return 501.5 pA, against 50.39 pA and 499.9 pA from ideal sources, and the model stood
+0.38 % above the transistors at 100 pA (``model``, typical, extracted core). In cav_top
+the keep-alive and its return are copies of one 1 nA line, so that line's error cancels
+between them. The block runs now take ideal sources and measure only the blocks' own copy
+errors; the difference fell to 0.36 %, and the next entry holds the rest.
+
+Model fitted by plain least squares
+-----------------------------------
+The x100 segment gains 100.04 at 1 nA of array input and 99.91 over 1 to 100 nA by a
+plain fit; the fitted line then put the return at 499.9 pA, where the return unit carries
+504.5 pA (its device current in the array run at 1.5 nA, typical). The model read 0.36 %
+high at 100 pA of light, all of it at the low end, where the row is judged in % of
+reading. Every stage is now fitted in proportion to its output (each point weighs
+1/y^2), the return reads 503.3 pA, and the largest difference is 0.050 % at typical and
+0.253 % at fast_hot (``model``, extracted core).

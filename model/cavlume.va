@@ -37,7 +37,7 @@ module cavlume(KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS);
     parameter real idd_high = 1.540e-6 from [0:inf); // static supply current by mode, IBIAS aside
     parameter real idd_medium = 1.540e-6 from [0:inf);
     parameter real idd_low = 1.540e-6 from [0:inf);
-    parameter real idd_off = 2.8e-9 from [0:inf);   // power-down
+    parameter real idd_off = 0.11e-9 from [0:inf);  // power-down, power bench at typical
     parameter real r_ibias = 1.5e6 from (0:inf);    // IBIAS input while awake
     parameter real g_off = 1e-12 from (0:inf);      // opened inputs in power-down
 

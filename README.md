@@ -23,9 +23,9 @@ Section 3.
 The review of the plan and what covers each finding are in
 [doc/design_review.rst](doc/design_review.rst), the failures met while building it in
 [doc/design_notes.rst](doc/design_notes.rst), and the drawn core in
-[doc/core_layout.rst](doc/core_layout.rst). The Verilog-A model and the datasheet are not
-written yet; they stand in `signoff/pending`. The IP has no logic: GS2 and GS1 are decoded
-by transistors in cav_bias, and the system bench covers the decode at every corner.
+[doc/core_layout.rst](doc/core_layout.rst). The datasheet is not written yet; it stands
+in `signoff/pending`. The IP has no logic: GS2 and GS1 are decoded by transistors in
+cav_bias, and the system bench covers the decode at every corner.
 
 ## Pins
 
@@ -62,15 +62,19 @@ named. Rows still open are listed in `signoff/pending`.
 | idd_dark | at most 8 uA | 2.64 uA | power, typical | met |
 | idd_off | at most 50 nA | 2.84 nA | power, fast_hot | met |
 | idd_off_light (own row) | at most 50 nA, 1 uA of light | 2.72 nA | power, fast_hot | met |
-| model_agreement | at most 2 % of reading | not built | model | open |
+| model_agreement | at most 2 % of reading | 0.050 / 0.029 / 0.110 / 0.253 % | model (`signoff sim`), typical / slow_cold / slow_hot / fast_hot | met |
+| x10_ratio (own row) | 9.8 to 10.2 | 10.0009 / 9.9997 / 9.9998 / 10.0132 | model (`signoff sim`), typical / slow_cold / slow_hot / fast_hot | met |
 | supply_step | at most 1 % | 2.77 / 3.44 / 2.83 / 2.23 % | supply, typical / slow_cold / slow_hot / fast_hot | missed (stretch) |
 
 The drawn core's own configuration, `signoff/core.toml`, is in the same CI run: DRC with
 no violation in the kit's deck, an LVS match, and its row, the subtraction error at S
 (within 10 pA), at 0.3 to 1.9 pA over typical, slow_cold, slow_hot and fast_hot at 70 C.
-Both planted faults of `signoff/cavlume.toml` (the core's inputs swapped at its instance,
-and the dark cascode drawn onto S in the layout script) fail the dark_typical row, and
-the planted layout fault of `signoff/core.toml` (a cascode well drawn on VDD) fails LVS.
+Both planted circuit faults of `signoff/cavlume.toml` (the core's inputs swapped at its
+instance, and the dark cascode drawn onto S in the layout script) fail the dark_typical
+row, and the planted layout fault of `signoff/core.toml` (a cascode well drawn on VDD)
+fails LVS. The third fault, the x10 output stack drawn nine units wide, came after that
+run: in a patched copy the model bench fits an x10 gain of 9.0008 at typical and misses
+the x10_ratio row (`signoff sim`).
 
 Recorded figures (not locked), from the same run unless named:
 
@@ -103,6 +107,45 @@ substrate tie (LU.b allows 20 um), and the least space beside a wide line is 0.5
 Metal2 (rule 0.24 um), 0.60 um on Metal3 (0.24 um) and 1.0 um on Metal5 (0.24 um); no wide
 Metal1, Metal4 or TopMetal2 line has a neighbour within 2 um of its rule.
 
+## Model
+
+`model/cavlume.va` is a Verilog-A model of cav_top with the same pins, written as the
+circuit's equations. While awake each cathode is held at VREF through a finite
+conductance fed from VDD, and in power-down it is clamped to VSS. The light-minus-dark
+current passes the chain ratio into S together with the 50 pA keep-alive and the offset
+out of S at zero light; the x10 stage multiplies it, the keep-alive return comes off at
+the array input, and the selected segment gives IOUT. S settles with a time constant that
+shrinks with its current, as a mirror input does, and the output with one more pole. IOUT
+falls off as V(IOUT) comes within the compliance margin of VDD, and the supply current is
+a static part for each mode, or for power-down, plus the chain copies and the output. GS2
+and GS1 are decoded with tanh steps around VDD/2, so the model is continuous everywhere.
+`make model` compiles it with OpenVAF into `build/model/cavlume.osdi`, which every ngspice
+run of `signoff/cavlume.toml` loads through its [spice] osdi key; `make sim` and `make
+test` build it first.
+
+The model bench (`model`, `python3 -m cavlume.model`) fits the model at each corner from
+short runs of its own: the chain ratio and the current out of S at zero light on the
+extracted core with its cathode loops and the corner's dark current, the x10 stage alone,
+and each array segment alone with the return and the compliance. It writes the fitted
+card into its run folder and reads the static supply current of each mode against the
+transistors. It then sweeps the light from 100 pA to 10 nA in high gain, 12 points in
+equal ratios, on cav_top in the bench fixture and on the model in the same fixture, and
+prints the largest difference in % of the transistors' reading as `error_pct`. The
+settling poles are not fitted: their defaults follow the step bench at typical (1 to
+10 nA in 0.55 ms against 0.65 ms, 10 to 1 nA in 3.07 ms against 3.04 ms).
+
+| Figure (model bench, `signoff sim`) | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| error_pct, worst at 100 pA, % | 0.050 | 0.029 | 0.110 | 0.253 |
+| ratio, chain | 1.00004 | 1.00000 | 1.00000 | 1.00040 |
+| x10_gain | 10.0009 | 9.9997 | 9.9998 | 10.0132 |
+| gain_high / gain_medium / gain_low | 999.56 / 99.970 / 10.002 | 999.27 / 99.954 / 10.000 | 999.54 / 99.953 / 10.000 | 1001.7 / 100.14 / 10.018 |
+| offset_pa, out of S at zero light less the keep-alive | 0.39 | 0.20 | 0.17 | 1.13 |
+| i_ret_pa, keep-alive return | 503.3 | 502.8 | 501.5 | 505.4 |
+| v_comp_v, compliance margin at 10 uA | 1.05 | 1.13 | 1.10 | 0.97 |
+| idd_high_ua, static, IBIAS aside | 1.540 | 1.532 | 1.532 | 1.558 |
+| run time of the bench, s | 75 | 88 | 80 | 77 |
+
 ## Drawn core
 
 The core (cav_core: both chains, node S and the three equalisers) is drawn from the kit's
@@ -132,6 +175,7 @@ Other targets serve the work on the design:
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into `build/layout/cav_core.gds` and its picture into `doc/img/cav_core_layout.png` |
+| `make model` | compiles the Verilog-A model `model/cavlume.va` with OpenVAF into `build/model/cavlume.osdi` |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make netlists` | regenerates `bench/cav_top_open.spice`, the loops bench's netlist, from `spice/`; a pytest case fails while it is stale |
 | `make nodesets` | regenerates the starting guesses `bench/cav_nodeset.spice` and `bench/cav_nodeset_open.spice` from the op_guess bench at three supplies; run it after a circuit change |
@@ -141,8 +185,8 @@ Other targets serve the work on the design:
 over the corners, the mismatch runs and the planted faults; only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which CI prints. Besides signoff, the project needs ngspice 45 with the
-IHP SG13G2 kit under `$PDK_ROOT`, KLayout, GNU make and Python 3 with numpy, scipy,
-matplotlib, pytest and the klayout module; `.ci/run` installs the Python packages.
+IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, KLayout, GNU make and Python 3 with numpy,
+scipy, matplotlib, pytest and the klayout module; `.ci/run` installs the Python packages.
 
 ## Files
 
@@ -150,7 +194,8 @@ matplotlib, pytest and the klayout module; `.ci/run` installs the Python package
 |---|---|
 | `spice/` | one block a file: cav_ota, cav_eqn, cav_eqp, cav_chains, cav_x10, cav_out, cav_bias, and the levels cav_core and cav_top |
 | `layout/` | the core's layout script: device table, placement table, wiring |
+| `model/` | the Verilog-A model of cav_top |
 | `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture), the crossings configurations and the operating-point guesses; `cav_top_open.spice` and `cav_nodeset*.spice` are generated (see above), `cav_nodeset_seed.spice` is hand-written |
-| `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the main plot, our rule measurement on the layout, and the generators of the loops bench netlist and the starting guesses |
+| `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the model bench (its decks, fits and comparison), the main plot, our rule measurement on the layout, and the generators of the loops bench netlist and the starting guesses |
 | `tests/` | pytest tests of the measurements; `tests/cases` holds their input files, `tests/faults` the planted faults |
 | `signoff/` | the sign-off configurations (cavlume, and core for the drawn core), the locked limits (an unchanged copy) and the pending list |

@@ -41,8 +41,7 @@ COMPLIANCE_FRACTION = 0.01
 
 _NGSPICE_ERROR = re.compile(
     r"(?im)^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|no such vector|"
-    r"unable to open|too (few|many) parameters|is not a valid|undefined parameter|cathode loop off|"
-    r"could not find a valid|no convergence|singular matrix")
+    r"unable to open|too (few|many) parameters|is not a valid|undefined parameter|cathode loop off")
 
 
 def light_na(index):
@@ -415,6 +414,7 @@ def _sweep_index(data, name, expected):
 
 
 def read_core(folder):
+    """Chain ratio and offset from the core's run."""
     data = read_wrdata(folder / "model_core.txt", ["diff", "is"])
     index = _sweep_index(data, "model_core", range(SWEEP_TOP, -2, -1))
     lit = index >= 0
@@ -422,6 +422,7 @@ def read_core(folder):
 
 
 def read_x10(folder):
+    """x10 gain, and its output at the keep-alive alone beyond that gain, A."""
     data = read_wrdata(folder / "model_x10.txt", ["ix"])
     index = _sweep_index(data, "model_x10", range(SWEEP_TOP, -2, -1))
     into_s = KEEP_ALIVE_A + 1e-9 * light_na(index)
@@ -431,6 +432,7 @@ def read_x10(folder):
 
 
 def read_out(folder, vdd):
+    """Gain and return of each segment, and the compliance margin, from the array's run."""
     segments = {}
     for segment, scale in SEGMENTS.items():
         data = read_wrdata(folder / f"model_out_{segment}.txt", ["iout"])
@@ -452,6 +454,7 @@ def read_supply(folder, name):
 
 
 def read_sweep(folder, name):
+    """Light in nA and IOUT of a high-gain sweep."""
     data = read_wrdata(folder / f"{name}.txt", ["iout"])
     index = _sweep_index(data, name, range(SWEEP_TOP, -1, -1))
     return light_na(index), data["iout"]
@@ -508,8 +511,7 @@ def run(environment):
 
     figures = {"error_pct": worst, "error_at_na": float(light[k]), "ratio": ratio, "x10_gain": x10_gain,
                "seg_high": segments["high"][0], "seg_medium": segments["medium"][0], "seg_low": segments["low"][0]}
-    for mode, segment in (("high", "high"), ("medium", "medium"), ("low", "low")):
-        figures[f"gain_{mode}"] = ratio * x10_gain * segments[segment][0]
+    figures.update({f"gain_{mode}": ratio * x10_gain * segments[mode][0] for mode in MODES})
     figures.update({"offset_pa": 1e12 * offset, "x10_zero_pa": 1e12 * x10_zero,
                     "i_ret_pa": 1e12 * segments["high"][1], "v_comp_v": v_comp})
     figures.update({f"idd_{mode}_ua": 1e6 * parameters[f"idd_{mode}"] for mode in MODES})

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff layout rules netlists nodesets crossings tools clean
+.PHONY: all sim test pytest signoff layout rules netlists nodesets crossings datasheet tools clean
 
 all: test
 
@@ -63,6 +63,21 @@ build/crossings/%.log: tools layout
 		$(SIGNOFF) sim $(CROSSING_CONFIG) $* --corner $$corner --samples 0 $(CROSSING_FLAGS) >> $@.part 2>&1 \
 			|| echo "== $* $$corner: signoff sim exit $$?" >> $@.part; \
 	done
+	@mv $@.part $@
+
+# datasheet plots into doc/img/ from each bench at typical (make -j2 datasheet); the dark bench
+# runs the 30 mismatch samples of row dark_residual, one at a time
+DATASHEET_BENCHES := transfer step system dark
+datasheet: $(DATASHEET_BENCHES:%=build/datasheet/%.log)
+	$(PYTHON) -m cavlume.sheet --out doc/img $(DATASHEET_BENCHES:%=build/datasheet/%)
+
+build/datasheet/dark.log: DATASHEET_SAMPLES = 30
+build/datasheet/%.log: DATASHEET_SAMPLES ?= 0
+build/datasheet/%.log: tools layout
+	@mkdir -p build/datasheet
+	@echo "== $* at typical, $(DATASHEET_SAMPLES) samples"
+	@$(SIGNOFF) sim signoff/cavlume.toml $* --corner typical --samples $(DATASHEET_SAMPLES) -j 1 \
+		--out build/datasheet/$* > $@.part 2>&1 || { tail -n 20 $@.part; exit 1; }
 	@mv $@.part $@
 
 tools:

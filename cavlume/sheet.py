@@ -166,7 +166,8 @@ def wake_figures(folder):
     wake_t, wake_i = window(t, data["iout"], SYSTEM["wake"] - 0.1e-3, SYSTEM["modes"]["high"][1])
     wake_ms = 1e3 * settle_time(wake_t, wake_i, SYSTEM["wake"])
     final = float(np.mean(wake_i[wake_t >= SYSTEM["modes"]["high"][0]])) / GAIN["high"]
-    window(t, t, 0.0, WAKE_SHOWN)
+    # the record starts one step after 0
+    window(t, t, t[0], WAKE_SHOWN)
     shown = t <= WAKE_SHOWN
     figures = {name: data[name][shown] for name in ("kl", "kd", "pd")}
     figures.update({"t": t[shown], "input": data["iout"][shown] / GAIN["high"], "wake_ms": wake_ms,
@@ -198,7 +199,7 @@ def plot_transfer(modes, words, out):
     bottom.set_ylabel("from best line\n(% of 10 uA)")
     bottom.set_xlabel("light current (A)")
     bottom.grid(alpha=0.3, which="both")
-    top.set_title(f"Transfer in each mode, transfer bench, {words}", fontsize=9)
+    top.set_title(f"Transfer in each mode\ntransfer bench, {words}", fontsize=9)
     _finish(figure, out)
 
 
@@ -222,8 +223,8 @@ def plot_dark(figures, words, out):
         axis.legend(fontsize=7, loc="lower right", ncol=2)
         axis.grid(alpha=0.3)
     bottom.set_xlabel("mismatch sample")
-    top.set_title(f"Dark cancellation, {figures['residual_pa']['values'].size} mismatch samples, dark bench, "
-                  f"{words}", fontsize=9)
+    top.set_title(f"Dark residual and cathode match, {figures['residual_pa']['values'].size} mismatch samples\n"
+                  f"dark bench, {words}", fontsize=9)
     _finish(figure, out)
 
 
@@ -239,7 +240,7 @@ def plot_step(figures, words, out):
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("IOUT / 1000 (nA)")
     axis.grid(alpha=0.3)
-    axis.set_title(f"1 nA to 10 nA light step in high gain, step bench, {words}", fontsize=9)
+    axis.set_title(f"1 nA to 10 nA light step and back, high gain\nstep bench, {words}", fontsize=9)
     _finish(figure, out)
 
 
@@ -252,7 +253,9 @@ def plot_wake(figures, words, out):
     settled = 1e3 * SYSTEM["wake"] + figures["wake_ms"]
     top.axvline(settled, color="C1", lw=0.8, ls="--", label=f"{figures['wake_ms']:.2f} ms after GS leaves 00")
     top.set_ylim(-0.2, 1.4)
-    top.text(1e3 * SYSTEM["wake"] + 0.1, 1.25, f"peak {1e9 * figures['peak']:.0f} nA, off scale", fontsize=7)
+    top.axvline(1e3 * SYSTEM["wake"], color="grey", lw=0.8, ls=":")
+    top.text(1e3 * SYSTEM["wake"] + 0.1, 1.25, f"GS 00 to 01; peak {1e9 * figures['peak']:.0f} nA, off scale",
+             fontsize=7)
     top.set_ylabel("IOUT / 1000 (nA)")
     top.legend(fontsize=8, loc="lower right")
     top.grid(alpha=0.3)
@@ -263,7 +266,7 @@ def plot_wake(figures, words, out):
     bottom.set_xlabel("time (ms)")
     bottom.legend(fontsize=7, loc="center right")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Wake-up into high gain at 1 nA, system bench, {words}", fontsize=9)
+    top.set_title(f"Wake-up into high gain at 1 nA of light\nsystem bench, {words}", fontsize=9)
     _finish(figure, out)
 
 

@@ -180,7 +180,7 @@ def wake_figures(folder):
 def _finish(figure, out):
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=90, metadata={"Software": "make datasheet (python3 -m cavlume.sheet)"})
     plt.close(figure)
 
 
@@ -188,7 +188,7 @@ def plot_transfer(modes, words, out):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0),
                                          gridspec_kw={"height_ratios": [2, 1]})
     for mode, data in modes.items():
-        label = f"{mode}, x{GAIN[mode]:g}: gain error {data['gain_error_pct']:+.2f} %"
+        label = f"{mode}, x{GAIN[mode]:g}: gain error {data['gain_error_pct']:+.3f} %"
         # points at or below zero have no place on the log scale and are left out
         top.loglog(data["iin"], np.where(data["iout"] > 0, data["iout"], np.nan), lw=1.2, label=label)
         bottom.semilogx(data["iin"], data["deviation_pct_fs"], lw=1.0)

@@ -1,0 +1,565 @@
+Cavlume datasheet
+=================
+
+Cavlume is an ambient-light front end that cancels the dark current of its photodiode. It
+takes two photodiodes outside the IP, a light one and one covered with metal, holds both
+cathodes at VREF = 1.0 V, and subtracts the dark diode's current from the light diode's
+before any gain. IOUT then sources G x (I_light - I_dark) with G = 1000, 100 or 10, up to
+10 uA into a 100 kOhm load. It is built on IHP SG13G2 from sg13_hv MOS and MIM capacitors
+only, runs from 3.0 to 3.6 V over 0 to 70 C, and takes a 1 uA bias current. It has no logic
+cells: two pins select the gain or power it down. The technique is the matched dark
+subtraction of "A Programmable Ambient Light Sensor with Dark Current Compensation and Wide
+Dynamic Range" (Shi, Yang, Cao and Jin, Sensors, 2024), Section 3.
+
+Block diagram
+-------------
+
+::
+
+   KL --+-- follower --> light P mirror (eq A) ----+
+        |   ^ GL                                   |       50 pA keep-alive
+        |   cav_ota (VREF)                         v       |
+        +-- pedestal 250 pA                        S <-----+
+                                                   |
+                                                   +-- follower --> x10 N mirror --> P array --> IOUT
+                                                   |  (level shift)    (cav_x10)     x1/x10/x100
+   KD --+-- follower --> dark P mirror (eq B) --+  |                                 (cav_out)
+        |   ^ GD                                v  v                                    ^
+        |   cav_ota (VREF)                dark N flip (eq C)                       500 pA return
+        +-- pedestal 250 pA
+
+   cav_bias: IBIAS 1 uA -> every bias line; GS2, GS1 -> mode select and power-down (PD);
+             wake-up boost and follower-gate hold
+
+Each cathode sits in a loop of its own: the cathode OTA (cav_ota) drives the gate of an NMOS
+follower so that the cathode stays at VREF, and the follower passes the diode current, plus
+a 250 pA pedestal, into a PMOS mirror. The light copy enters node S; the dark copy is turned
+once more by an NMOS mirror (the dark flip) and leaves S. Three equalisers (eq A, B, C) hold
+each mirror's output drain at its diode voltage. S thus carries the difference at unity
+gain, and a fixed x10 NMOS mirror and a switched PMOS array give the gain. The core
+(cav_core: both chains, S and the equalisers) is drawn; the other blocks are schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+   * - KL
+     - inout
+     - light photodiode cathode, anode on VSS; held at VREF, at VSS in power-down
+   * - KD
+     - inout
+     - dark (covered) photodiode cathode, anode on VSS; as KL
+   * - VREF
+     - input
+     - 1.0 V cathode reference; gate load only
+   * - IBIAS
+     - input
+     - 1 uA bias, sunk by the IP into a cascoded NMOS diode; feed it from a current source on
+       VDD. The input opens in power-down.
+   * - GS2, GS1
+     - input
+     - mode select, CMOS levels from VSS to VDD
+   * - IOUT
+     - output
+     - sources G x (I_light - I_dark), 0 to 10 uA, into a load to VSS
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - GS2 GS1
+     - Mode
+     - Gain
+     - Light input for 0 to 10 uA out
+   * - 0 0
+     - power-down
+     - none
+     - IOUT off, cathodes at VSS, bias lines clamped, IBIAS open
+   * - 0 1
+     - high
+     - 1000
+     - 10 pA to 10 nA
+   * - 1 0
+     - medium
+     - 100
+     - 100 pA to 100 nA
+   * - 1 1
+     - low
+     - 10
+     - 1 nA to 1 uA
+
+The two pins are decoded without a clock. Power-down waits about 10 us for a 00 code to
+persist, so a change between two gain modes with its bits a few microseconds apart does not
+power the IP down (the system bench changes 01 to 10 with the bits 1 us apart, and PD stays
+under 2 mV: CI run, extracted core). Leaving 00 starts the wake-up at once.
+
+Operating conditions
+--------------------
+
+These are the conditions of every bench (the fixture of the sign-off configuration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply VDD
+     - 3.0 to 3.6 V
+   * - Temperature
+     - 0 to 70 C
+   * - Process corners
+     - typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 70 C),
+       fast_hot (ff, 3.6 V, 70 C); passives at the matching bcs or wcs corner
+   * - VREF
+     - 1.0 V through 10 kOhm
+   * - IBIAS
+     - 1 uA from a kit PMOS source on VDD
+   * - Photodiodes
+     - 52 um square kit junction (2 pF at 1 V) each, dark current 500 pA at 70 C halving
+       every 8 C, on both
+   * - IOUT load
+     - 100 kOhm to VSS
+   * - GS2, GS1
+     - through 1 kOhm
+
+Electrical characteristics
+--------------------------
+
+The figures below come from one CI run of ``signoff run signoff/cavlume.toml`` on a clean
+clone, the run that the project's Results table names. Every bench of that run simulates the core
+on its extraction (capacitance only) and the other blocks as schematics; this is "extracted
+core" below. A row holds at every corner unless a corner is named. Dark rows are at 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20 14 10 16
+
+   * - Parameter (row)
+     - Limit
+     - Figure
+     - Corner
+     - From
+     - Run
+   * - Dark residual, mean +/- 3 sigma (dark_residual)
+     - within 50 pA
+     - -34.8 to +29.4 pA
+     - typical, 30 samples
+     - extracted core
+     - CI, dark
+   * - Dark residual, stretch (dark_residual_stretch)
+     - within 20 pA
+     - -34.8 to +29.4 pA, missed
+     - typical, 30 samples
+     - extracted core
+     - CI, dark
+   * - Dark residual without mismatch (dark_typical)
+     - within 50 pA
+     - +0.05 pA
+     - typical
+     - extracted core
+     - CI, dark
+   * - Cathode match KL - KD, mean +/- 3 sigma (cathode_match)
+     - within 10 mV
+     - -5.6 to +6.3 mV
+     - typical, 30 samples
+     - extracted core
+     - CI, dark
+   * - Residual shift with gmin and abstol 100 times tighter (dark_gmin)
+     - at most 1 pA
+     - 0.0035 pA worst
+     - all four
+     - extracted core
+     - CI, dark
+   * - Input-referred error at 1 nA, worst mode (function_typical, function)
+     - within 50 pA
+     - 1.41 pA typical, 1.17 pA slow_cold; not read at slow_hot and fast_hot
+     - all four
+     - extracted core
+     - CI, system
+   * - Gain error, 10 to 90 % of full scale (gain_error)
+     - at most 3 %
+     - 0.10 % worst
+     - slow_hot
+     - extracted core
+     - CI, transfer
+   * - Linearity over each mode's range (linearity)
+     - at most 1 % of 10 uA
+     - 0.016 % worst
+     - fast_hot
+     - extracted core
+     - CI, transfer
+   * - Settling, 1 to 10 nA in high gain, to 1 % (settling)
+     - at most 1 ms
+     - 0.65 / 0.62 / 0.79 / 0.71 ms
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, step
+   * - Least phase margin of every loop (phase_margin)
+     - at least 50 deg
+     - 60.5 / 63.5 / 63.5 / 57.3 deg
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, loops
+   * - PD during a skewed 01 to 10 change (pd_skew)
+     - at most 0.1 V
+     - 1.5 mV typical, 1.3 mV slow_cold; not read at slow_hot and fast_hot
+     - all four
+     - extracted core
+     - CI, system
+   * - Supply current in the dark, high gain (idd_dark)
+     - at most 8 uA
+     - 2.64 uA
+     - typical
+     - extracted core
+     - CI, power
+   * - Supply current in power-down (idd_off)
+     - at most 50 nA
+     - 2.84 nA
+     - fast_hot
+     - extracted core
+     - CI, power
+   * - Power-down current with 1 uA of light (idd_off_light)
+     - at most 50 nA
+     - 2.72 nA
+     - fast_hot
+     - extracted core
+     - CI, power
+   * - Output shift after a 100 mV supply step, stretch (supply_step)
+     - at most 1 %
+     - 2.77 / 3.44 / 2.83 / 2.23 %, missed
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, supply
+   * - Subtraction error at S, core alone (sub_error)
+     - within 10 pA
+     - 0.67 / 0.32 / 0.32 / 1.93 pA
+     - typical / slow_cold / slow_hot / fast_hot, 70 C
+     - extracted core
+     - CI, core_sub (core configuration)
+   * - Model against the transistors, 100 pA to 10 nA (model_agreement)
+     - at most 2 % of reading
+     - not yet built
+     - all four
+     - model
+     - none yet
+
+The system bench at slow_hot and fast_hot ran past the time-out of that run, so function and
+pd_skew stand open there. The same run recorded these figures, which no row locks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Wake-up from power-down to within 1 %, ms (system)
+     - 5.92
+     - 5.99
+     - not read
+     - not read
+   * - Slowest change between gain modes to within 1 %, ms (system)
+     - 1.01
+     - 0.92
+     - not read
+     - not read
+   * - Dark to 1 nA of light, to within 1 %, ms (system)
+     - 5.35
+     - 5.11
+     - not read
+     - not read
+   * - Fall from 10 nA to 1 nA to within 1 %, ms (step)
+     - 3.04
+     - 2.90
+     - 4.25
+     - 3.56
+   * - Release from 2 uA of light to within 1 % at 1 nA, ms (step)
+     - 5.89
+     - 5.49
+     - 4.35
+     - 6.31
+   * - Peak output shift for a 10 % IBIAS step, % (supply)
+     - 3.98
+     - 4.33
+     - 3.99
+     - 3.58
+   * - Lowest cathode voltage through the system run, V (system)
+     - -0.011
+     - -0.013
+     - not read
+     - not read
+
+IOUT carries short glitches at the GS edges: up to 1.4 uA for microseconds at a mode change
+and about 24 uA at wake-up (system, typical, extracted core). A reader that samples IOUT
+should wait for the settling times above. The output array's own leakage into IOUT with no
+signal is 1.2 pA in low gain at typical and 155 pA at fast_hot (``signoff sim
+signoff/cavlume.toml block_out``, schematic), 16 pA at the input in low gain.
+
+Typical curves
+--------------
+
+``make datasheet`` made the four plots below: it runs each bench at typical with
+``signoff sim signoff/cavlume.toml BENCH --corner typical`` into build/datasheet/ (the dark
+bench with ``--samples 30``, the other three with ``--samples 0``), each on the extracted
+core, and then ``python3 -m cavlume.sheet`` draws them. Where the CI run records the same
+figure (the residual spread, the settling, fall and wake-up times), both agree.
+
+.. figure:: img/transfer_modes.png
+
+   Transfer in each mode and its deviation from the best straight line (transfer bench,
+   typical, extracted core). Gain errors -0.094 % (high), -0.069 % (medium) and under
+   0.001 % (low).
+
+.. figure:: img/dark_residual.png
+
+   Dark residual and cathode match over the 30 mismatch samples of row dark_residual (dark
+   bench, typical at 70 C, extracted core): -34.8 to +29.4 pA, mean -2.7 pA, sigma 10.7 pA.
+
+.. figure:: img/step_high.png
+
+   Light step from 1 to 10 nA and back in high gain (step bench, typical, extracted core):
+   0.65 ms to 1 % after the rise, 3.04 ms after the fall.
+
+.. figure:: img/wake_up.png
+
+   The first 11 ms of the system bench (typical, extracted core): power-down until 1 ms,
+   then high gain at 1 nA. The output is off scale until about 3.1 ms and within 1 % after
+   5.92 ms.
+
+Design
+------
+
+Gain split
+~~~~~~~~~~
+
+The difference at S is the input current itself, from 10 pA to 1 uA. We amplify it in two
+steps: a fixed x10 NMOS mirror (cav_x10) behind a level-shifting follower, then a PMOS array
+of 111 equal units (cav_out), selected as one unit (x1), ten (x10) or a hundred (x100).
+The split has three reasons.
+
+* Settling. Each mirror input is a node whose time constant is its gate capacitance over
+  g_m, and in weak inversion g_m follows the current. With the x10 in front, the array
+  input carries ten times the input: 10 nA at 1 nA of light, against the x100 segment's
+  100 pF of gate, a time constant near 0.5 ms. A x1000 array on S would hang about 1 nF of
+  gate on a node carrying 1 nA, some 50 ms.
+* Size. A x1000 segment of the same units would take 1,000 units of 650 um2; the split
+  needs 111, plus the x10's input unit and its ten copies.
+* Current. The largest current inside the IP is the full scale itself: 10 uA through the
+  x10 output and the array input in low gain at 1 uA of light.
+
+The follower between S and the x10 gates puts S one V_GS above them, so the dark flip and
+its cascode keep their headroom at every corner (Design review, R1). S carries 14 pF, which
+gives the level-shift loop its margin (Design notes, "Level-shift loop margin").
+A 50 pA keep-alive into S keeps the x10 input alive when the difference is near zero
+(R7), and the array input gets it back as a 500 pA return from matched units.
+
+Supply and devices
+~~~~~~~~~~~~~~~~~~
+
+Every transistor is an sg13_hv MOS, the kit's thick-oxide device for a 3.3 V supply; the
+thin-oxide MOS is for 1.2 V logic. Our supply reaches 3.6 V, and many nodes swing across
+most of it: idle array gates park at VDD, the power-down clamps hold gates at VSS under a
+full supply, the follower gates sit near 1.6 V and the equaliser outputs within a volt of
+either rail. The only passives are MIM capacitors: 14 pF on S, 25 pF in each cathode OTA,
+5.8 pF in each equaliser, and 1 to 2 pF for the timers and the replica loop. The IP has no resistor; every bias line
+comes from IBIAS through mirrors in cav_bias.
+
+The sizes follow a few rules, each stated beside its device in the netlists:
+
+* Matched mirrors use channels of 9 to 13 um. At picoamperes to nanoamperes they run in
+  weak inversion, where a copy depends on V_T alone and the gate area sets its spread.
+* Low W/L is made of stacks of equal devices: the pedestal sinks are stacks of eight, W/L
+  0.097 in all. A 600 um2 sink at W/L 6 conducted 1 nA at V_GS = 0 at fast_hot (R2).
+* Cascodes that face a low node are narrow, and the chain cascodes and the keep-alive pair
+  sit in wells of their own, tied to their sources (see Leakage below).
+* Clamps that hold signal nodes in power-down are narrow and long, mostly 0.3 um by 2 to
+  4 um, so that off they leak femtoamperes to picoamperes onto those nodes.
+
+Mirror sizing against mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The residual that mismatch leaves is the sum of the ratio errors of every mirror between the
+cathodes and IOUT, each weighted by the current it carries. The kit gives its sg13_hv
+mismatch as one-sigma coefficients in the "ngspice mismatch parameters" of its MOS model
+library (SG13G2_dev, PSP 103.6, revision 200310), applied per device in the library's
+"Common SG13 MOS models" as a threshold shift of A_VT / sqrt(W L) and a mobility factor of
+A_beta / sqrt(W L). The sign-off loads them through the library's "Typical with mismatch"
+corner for every mismatch sample. The coefficients are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - A_VT, mV um
+     - A_beta, % um
+     - W and L offsets, nm
+   * - sg13_hv_nmos
+     - 7.0
+     - 0.5
+     - 3
+   * - sg13_hv_pmos
+     - 4.5
+     - 0.4
+     - 3
+
+A pair then differs by sigma(dV_T) = A_VT sqrt(1/A1 + 1/A2), and its currents by
+(g_m / I_D) sigma(dV_T). The ``block_match`` bench prints g_m / I_D and the current of
+each pair's output device at the dark bench's point: 1 nA of light, 500 pA of dark current
+on both diodes, high gain, 70 C (``signoff sim signoff/cavlume.toml block_match --corner
+typical --schematic --at temp=70``, schematic). All pairs run in or near weak inversion,
+at 19 to 24 /V. Each chain carries about 0.22 nA more than its photocurrent, dark current
+and pedestal: the reverse leakage of the kit junction that stands for each photodiode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Gate area, um2 (input / output)
+     - Current, nA
+     - g_m / I_D, 1/V
+     - sigma(dV_T), mV
+     - sigma at the input, pA
+   * - light P mirror, XMML1 / XMML2
+     - 2200 / 2200
+     - 1.98
+     - 21.3
+     - 0.136
+     - 5.7
+   * - dark P mirror, XMMD1 / XMMD2
+     - 2200 / 2200
+     - 0.98
+     - 21.1
+     - 0.136
+     - 2.8
+   * - dark N flip, XMNI1-5 / XMNO1-5
+     - 2208 / 2208
+     - 0.98
+     - 24.2
+     - 0.211
+     - 5.0
+   * - pedestal sinks, XMPL1-8 / XMPD1-8
+     - 620 / 620
+     - 0.25
+     - 24.3
+     - 0.398
+     - 2.5
+   * - keep-alive 5:1, XMKD / XMKO
+     - 100 / 20
+     - 0.051
+     - 21.3
+     - 1.10
+     - 1.2
+   * - x10, XMXI / XMXO (cav_x10)
+     - 1296 / 12960
+     - 10.5
+     - 24.4
+     - 0.204
+     - 5.2
+   * - array input / x100 segment, XMAI / XMH (cav_out)
+     - 650 / 65000
+     - 10.0
+     - 21.4
+     - 0.177
+     - 3.8
+   * - keep-alive return 10:1, XMKD / XMKS (cav_out)
+     - 200 / 20
+     - 0.51
+     - 19.6
+     - 1.06
+     - 1.1
+   * - IBKA copy into the return, XMKN / XMKM (cav_out)
+     - 40 / 40
+     - 5.1
+     - 19.1
+     - 1.57
+     - 1.5
+
+Currents after the x10 count a tenth at the input. Two more terms are small: the 1 : 5 ratio
+of IBPED to IBKA in cav_bias, about 2 % of the 50 pA keep-alive (1.0 pA), and the cathode
+match, whose 2.0 mV sigma moves the dark diode's current by about 0.5 pA. The mobility terms
+add under 0.3 pA each. Together, as a root sum of squares, that is a sigma of 10.9 pA, or
++/- 33 pA at 3 sigma. The 30-sample mismatch run measured a sigma of 10.7 pA and a mean of
+-2.7 pA, so -34.8 to +29.4 pA against the 50 pA of row dark_residual (dark bench, typical at
+70 C, extracted core). The core's own systematic error at S is held to 10 pA by its own row
+(sub_error, 0.67 pA at typical).
+
+The light mirror, the dark flip and the x10 give most of the spread. The 20 pA stretch goal
+needs the sigma about halved, which is four times the gate area of every pair; the mirrors
+are 2200 um2 a device already, and the stretch row is missed.
+
+Leakage
+~~~~~~~
+
+At 70 C the kit's hv PMOS leaks by gate-induced drain leakage (GIDL) of about 8 pA per um of
+width once its gate and its well both sit 3 V or more above its drain; the junction part is
+about 0.1 pA per um (Design notes, "Gate-induced drain leakage of wide PMOS cascodes"). In the
+first cut this put 245 pA into the dark chain at fast_hot. We answer it three ways:
+
+* Cascodes that face a low node are narrow: 2 um in the dark chain, 20 um in the light chain
+  and 40 um for the shared array cascode.
+* The chain cascodes and the keep-alive pair stand in their own wells on their sources, which
+  removes the well's part; the drawn core has four such wells.
+* No idle device faces IOUT. The array selects its segments at the unit gates, every unit
+  drain sits on one shared node behind a single cascode, and idle gates rest at VDD, 0.3 to
+  0.54 V above the array rail, which a diode header holds below VDD (Design review, R13 and
+  R17).
+
+In power-down the header opens and the rail, the gate lines, the shared node and the cascode
+gate go to VSS, as do the cathodes and the follower gates, so light circulates through the
+cathode clamps and draws nothing from VDD. What remains at IOUT is the
+drain junction of the 111 array units on the shared node: 155 pA in low gain at fast_hot
+(block_out, schematic), over our own 100 pA budget though only 16 pA at the input (Design
+notes, "Idle array units").
+
+Wake-up and mode changes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Leaving power-down, every node of the chains starts far from its level, and the chains
+themselves carry only picoamperes to charge them. At the rising edge of PDB, cav_bias adds
+100 nA to the pedestal line for about 0.5 ms, so each chain carries about 25 nA, and gives
+the equalisers 41 times their tail. For about 1 ms it holds the follower gates at a live
+replica of their working voltage and S at IBLS, the x10 cascode bias, just above S's own
+level. The output then comes within 1 % 5.92 ms after GS leaves 00 (system, typical,
+extracted core). Our target of 5 ms is not met yet: the dark chain relaxes from the boost in
+two steps of about 0.6 and 0.5 ms (Design notes, "Wake-up at the cold corner"), and the
+output dips 6 % below its final value near 4.7 ms (the wake-up plot above).
+
+A change between gain modes selects a new segment of the array. For about 0.4 ms a follower
+of the array input drives the new segment's gate line before the line joins the input, so
+the 100 pF of the x100 gates does not share its charge with the input (R18). The slowest
+change settles to 1 % in 1.01 ms (system, typical, extracted core).
+
+Drawn core
+~~~~~~~~~~
+
+.. image:: img/cav_core_layout.png
+
+The core measures 315 x 565 um (178,140 um2) and holds 121 devices and 16 ports; it passes
+the kit's DRC deck with no violation and matches its schematic in LVS (core configuration,
+CI run). Every transistor is split into single-finger units of the kit's pmosHV and nmosHV
+cells. The mirror pairs stand in four rows arranged so that each device's centroid is the
+array's centre, the dark flip stacks in ABBA order, the pedestal sinks symmetric about the
+keep-alive, and the equaliser input pairs in a checkerboard, each with end dummies. The four
+own-well PMOS stand in one row. The three 5.8 pF equaliser capacitors are MIM beside the
+NMOS rows. How it is drawn, and the leakage of the own wells to the substrate (under 0.5 pA
+at S at fast_hot), are in Drawn core.
+
+Open items
+----------
+
+The pending list of the sign-off holds what is not met yet: the Verilog-A model and its row
+model_agreement; function and pd_skew at slow_hot and fast_hot, where the system bench ran
+past the time-out; the 5 ms wake-up target; the array's 100 pA leakage budget at fast_hot.
+The stretch rows dark_residual_stretch and supply_step are missed and gate nothing.

@@ -129,7 +129,8 @@ These are the conditions of every bench (the fixture of the sign-off configurati
      - 52 um square kit junction (2 pF at 1 V) each, dark current 500 pA at 70 C halving
        every 8 C, on both
    * - IOUT load
-     - 100 kOhm to VSS
+     - 100 kOhm to VSS, so 1 V at full scale; in low gain the array holds full scale up to
+       1.89 V at slow_cold (block_out, schematic)
    * - GS2, GS1
      - through 1 kOhm
 

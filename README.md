@@ -23,9 +23,10 @@ Section 3.
 The review of the plan and what covers each finding are in
 [doc/design_review.rst](doc/design_review.rst), the failures met while building it in
 [doc/design_notes.rst](doc/design_notes.rst), and the drawn core in
-[doc/core_layout.rst](doc/core_layout.rst). The Verilog-A model and the datasheet are not
-written yet; they stand in `signoff/pending`. The IP has no logic: GS2 and GS1 are decoded
-by transistors in cav_bias, and the system bench covers the decode at every corner.
+[doc/core_layout.rst](doc/core_layout.rst). The datasheet, for a designer who uses the IP,
+is [doc/datasheet.rst](doc/datasheet.rst). The Verilog-A model is not written yet; it
+stands in `signoff/pending`. The IP has no logic: GS2 and GS1 are decoded by transistors
+in cav_bias, and the system bench covers the decode at every corner.
 
 ## Pins
 
@@ -91,11 +92,12 @@ Recorded figures (not locked), from the same run unless named:
 
 The glitches on IOUT at the GS edges last microseconds: up to 1.4 uA at a mode change and
 about 24 uA at wake-up (system, typical), when the selected gate line starts from VSS. The
-block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`, `block_out`) print
-the figures of each block that no row locks; `signoff run` skips them, so they are run
-with `signoff sim signoff/cavlume.toml BENCH --corner CORNER` (`block_path` probes a
-schematic device of the core, so it takes `--schematic`). `make crossings` runs them at
-the crossings of the specification's ranges; the results are in the design notes.
+block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`, `block_out`,
+`block_match`) print the figures of each block that no row locks; `signoff run` skips
+them, so they are run with `signoff sim signoff/cavlume.toml BENCH --corner CORNER`
+(`block_path` and `block_match` probe schematic devices of the core, so they take
+`--schematic`). `make crossings` runs the first five at the crossings of the
+specification's ranges; the results are in the design notes.
 
 Our own measurement of two kit rules on the drawn core (`make rules`, `cavlume/kitrules.py`,
 on build/layout/cav_core.gds): every N+ active outside an NWell lies within 11 um of a
@@ -136,6 +138,7 @@ Other targets serve the work on the design:
 | `make netlists` | regenerates `bench/cav_top_open.spice`, the loops bench's netlist, from `spice/`; a pytest case fails while it is stale |
 | `make nodesets` | regenerates the starting guesses `bench/cav_nodeset.spice` and `bench/cav_nodeset_open.spice` from the op_guess bench at three supplies; run it after a circuit change |
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
+| `make -j2 datasheet` | runs the transfer, step, system and dark benches at typical into `build/datasheet/` (the dark bench with its 30 mismatch samples) and draws the datasheet's plots into `doc/img/` |
 
 `make test` needs the `signoff` sign-off command, which judges what the project built
 over the corners, the mismatch runs and the planted faults; only a last line of
@@ -151,6 +154,6 @@ matplotlib, pytest and the klayout module; `.ci/run` installs the Python package
 | `spice/` | one block a file: cav_ota, cav_eqn, cav_eqp, cav_chains, cav_x10, cav_out, cav_bias, and the levels cav_core and cav_top |
 | `layout/` | the core's layout script: device table, placement table, wiring |
 | `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture), the crossings configurations and the operating-point guesses; `cav_top_open.spice` and `cav_nodeset*.spice` are generated (see above), `cav_nodeset_seed.spice` is hand-written |
-| `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the main plot, our rule measurement on the layout, and the generators of the loops bench netlist and the starting guesses |
+| `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the main plot and the datasheet's plots, our rule measurement on the layout, and the generators of the loops bench netlist and the starting guesses |
 | `tests/` | pytest tests of the measurements; `tests/cases` holds their input files, `tests/faults` the planted faults |
 | `signoff/` | the sign-off configurations (cavlume, and core for the drawn core), the locked limits (an unchanged copy) and the pending list |

@@ -138,9 +138,10 @@ Electrical characteristics
 --------------------------
 
 The figures below come from one CI run of ``signoff run signoff/cavlume.toml`` on a clean
-clone, the run that the project's Results table names. Every bench of that run simulates the core
-on its extraction (capacitance only) and the other blocks as schematics; this is "extracted
-core" below. A row holds at every corner unless a corner is named. Dark rows are at 70 C.
+clone, the run that the project's Results table names. Every bench of that run simulates
+the core on its extraction (capacitance only) and the other blocks as schematics; this is
+"extracted core" below. A row holds at every corner unless a corner is named; the dark
+rows are at 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -362,27 +363,27 @@ The split has three reasons.
 
 The follower between S and the x10 gates puts S one V_GS above them, so the dark flip and
 its cascode keep their headroom at every corner (Design review, R1). S carries 14 pF, which
-gives the level-shift loop its margin (Design notes, "Level-shift loop margin").
-A 50 pA keep-alive into S keeps the x10 input alive when the difference is near zero
-(R7), and the array input gets it back as a 500 pA return from matched units.
+gives the level-shift loop its margin (Design notes, "Level-shift loop margin"). A 50 pA
+keep-alive into S keeps the x10 input alive when the difference is near zero (Design
+review, R7), and the array input gets it back as a 500 pA return from matched units.
 
 Supply and devices
 ~~~~~~~~~~~~~~~~~~
 
 Every transistor is an sg13_hv MOS, the kit's thick-oxide device for a 3.3 V supply; the
-thin-oxide MOS is for 1.2 V logic. Our supply reaches 3.6 V, and many nodes swing across
-most of it: idle array gates park at VDD, the power-down clamps hold gates at VSS under a
-full supply, the follower gates sit near 1.6 V and the equaliser outputs within a volt of
-either rail. The only passives are MIM capacitors: 14 pF on S, 25 pF in each cathode OTA,
-5.8 pF in each equaliser, and 1 to 2 pF for the timers and the replica loop. The IP has no resistor; every bias line
-comes from IBIAS through mirrors in cav_bias.
+thin-oxide MOS is for 1.2 V logic. Our supply reaches 3.6 V, and the power-down clamps,
+the mode logic and the gates parked at VDD or VSS all stand across the full supply. The
+only passives are MIM capacitors: 14 pF on S, 25 pF in each cathode OTA, 5.8 pF in each
+equaliser, and 1 to 2 pF for the timers and the replica loop. The IP has no resistor; every
+bias line comes from IBIAS through mirrors in cav_bias.
 
 The sizes follow a few rules, each stated beside its device in the netlists:
 
 * Matched mirrors use channels of 9 to 13 um. At picoamperes to nanoamperes they run in
   weak inversion, where a copy depends on V_T alone and the gate area sets its spread.
 * Low W/L is made of stacks of equal devices: the pedestal sinks are stacks of eight, W/L
-  0.097 in all. A 600 um2 sink at W/L 6 conducted 1 nA at V_GS = 0 at fast_hot (R2).
+  0.097 in all. A 600 um2 sink at W/L 6 conducted 1 nA at V_GS = 0 at fast_hot (Design
+  review, R2).
 * Cascodes that face a low node are narrow, and the chain cascodes and the keep-alive pair
   sit in wells of their own, tied to their sources (see Leakage below).
 * Clamps that hold signal nodes in power-down are narrow and long, mostly 0.3 um by 2 to
@@ -539,7 +540,8 @@ output dips 6 % below its final value near 4.7 ms (the wake-up plot above).
 
 A change between gain modes selects a new segment of the array. For about 0.4 ms a follower
 of the array input drives the new segment's gate line before the line joins the input, so
-the 100 pF of the x100 gates does not share its charge with the input (R18). The slowest
+the 100 pF of the x100 gates does not share its charge with the input (Design review,
+R18). The slowest
 change settles to 1 % in 1.01 ms (system, typical, extracted core).
 
 Drawn core

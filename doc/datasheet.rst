@@ -315,8 +315,10 @@ Typical curves
 ``make datasheet`` made the four plots below: it runs each bench at typical with
 ``signoff sim signoff/cavlume.toml BENCH --corner typical`` into build/datasheet/ (the dark
 bench with ``--samples 30``, the other three with ``--samples 0``), each on the extracted
-core, and then ``python3 -m cavlume.sheet`` draws them. Where the CI run records the same
-figure (the residual spread, the settling, fall and wake-up times), both agree.
+core, and then ``python3 -m cavlume.sheet`` draws them; with ``make -j2 datasheet`` this
+takes about 16 minutes, mostly the system bench and the dark bench's samples. Where the CI
+run records the same figure (the residual spread, the settling, fall and wake-up times), both
+agree.
 
 .. figure:: img/transfer_modes.png
 
@@ -488,7 +490,8 @@ and pedestal: the reverse leakage of the kit junction that stands for each photo
      - 1.57
      - 1.5
 
-Currents after the x10 count a tenth at the input. Two more terms are small: the 1 : 5 ratio
+Currents after the x10 count a tenth at the input, and the IBKA copy's error scales the
+0.51 nA return, not its own 5.1 nA. Two more terms are small: the 1 : 5 ratio
 of IBPED to IBKA in cav_bias, about 2 % of the 50 pA keep-alive (1.0 pA), and the cathode
 match, whose 2.0 mV sigma moves the dark diode's current by about 0.5 pA. The mobility terms
 add under 0.3 pA each. Together, as a root sum of squares, that is a sigma of 10.9 pA, or
@@ -498,7 +501,7 @@ add under 0.3 pA each. Together, as a root sum of squares, that is a sigma of 10
 (sub_error, 0.67 pA at typical).
 
 The light mirror, the dark flip and the x10 give most of the spread. The 20 pA stretch goal
-needs the sigma about halved, which is four times the gate area of every pair; the mirrors
+needs the sigma about halved, three to four times the gate area of every pair; the mirrors
 are 2200 um2 a device already, and the stretch row is missed.
 
 Leakage
@@ -507,7 +510,8 @@ Leakage
 At 70 C the kit's hv PMOS leaks by gate-induced drain leakage (GIDL) of about 8 pA per um of
 width once its gate and its well both sit 3 V or more above its drain; the junction part is
 about 0.1 pA per um (Design notes, "Gate-induced drain leakage of wide PMOS cascodes"). In the
-first cut this put 245 pA into the dark chain at fast_hot. We answer it three ways:
+first cut this put 245 pA into the dark chain at fast_hot (dark bench, schematic). We answer
+it three ways:
 
 * Cascodes that face a low node are narrow: 2 um in the dark chain, 20 um in the light chain
   and 40 um for the shared array cascode.
@@ -520,10 +524,10 @@ first cut this put 245 pA into the dark chain at fast_hot. We answer it three wa
 
 In power-down the header opens and the rail, the gate lines, the shared node and the cascode
 gate go to VSS, as do the cathodes and the follower gates, so light circulates through the
-cathode clamps and draws nothing from VDD. What remains at IOUT is the
-drain junction of the 111 array units on the shared node: 155 pA in low gain at fast_hot
-(block_out, schematic), over our own 100 pA budget though only 16 pA at the input (Design
-notes, "Idle array units").
+cathode clamps and draws nothing from VDD. What remains at IOUT is the drain junction of the
+111 array units on the shared node: 155 pA in low gain at fast_hot (block_out, schematic),
+over our own 100 pA budget though only 16 pA at the input (Design notes, "Idle array
+units").
 
 Wake-up and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -541,8 +545,7 @@ output dips 6 % below its final value near 4.7 ms (the wake-up plot above).
 A change between gain modes selects a new segment of the array. For about 0.4 ms a follower
 of the array input drives the new segment's gate line before the line joins the input, so
 the 100 pF of the x100 gates does not share its charge with the input (Design review,
-R18). The slowest
-change settles to 1 % in 1.01 ms (system, typical, extracted core).
+R18). The slowest change settles to 1 % in 1.01 ms (system, typical, extracted core).
 
 Drawn core
 ~~~~~~~~~~

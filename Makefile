@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff layout model rules netlists nodesets crossings tools clean
+.PHONY: all sim test pytest signoff layout model records rules netlists nodesets crossings tools clean
 
 all: test
 
@@ -40,6 +40,14 @@ build/model/cavlume.osdi: model/cavlume.va
 	@command -v $(OPENVAF) >/dev/null || { echo "missing tool: $(OPENVAF)" >&2; exit 1; }
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
+
+# records too long for CI, on the model alone: build/records/*.txt and summary.txt. The card
+# of each corner comes from the model bench runs in MODEL_RUN (--out folders of `signoff sim
+# signoff/cavlume.toml model`); without any, the model's defaults at typical.
+RECORD_CORNERS ?= typical
+MODEL_RUN ?=
+records: model
+	$(PYTHON) -m cavlume.records --corner $(RECORD_CORNERS) $(addprefix --fits ,$(MODEL_RUN)) --out build/records
 
 # our own measurement of LU.b and the wide-metal spacing on the drawn core
 rules: layout

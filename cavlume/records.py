@@ -30,6 +30,12 @@ OSDI = ROOT / "build" / "model" / "cavlume.osdi"
 
 RECORDS = ("transfer", "dark", "sequence")
 MODES = ("high", "medium", "low")
+OUTPUTS = {"transfer": [f"records_transfer_{mode}.txt" for mode in MODES], "dark": ["records_dark.txt"],
+           "sequence": ["records_sequence.txt"]}
+
+# parameters that the model bench fits, each in every card it finishes
+FITTED = ("ratio", "x10_gain", "offset", "seg_high", "seg_medium", "seg_low", "i_ret", "v_comp",
+          "idd_high", "idd_medium", "idd_low")
 
 # ngspice can take this long for one deck before the run counts as failed; the model
 # decks take well under a second
@@ -161,8 +167,13 @@ def read_card(path, corner, known=None):
         if not math.isfinite(number):
             raise ValueError(f"{path}: {name} is not finite")
         parameters[name] = number
-    if not parameters:
-        raise ValueError(f"{path}: the card sets no parameter")
+    missing = [name for name in FITTED if name not in parameters]
+    if missing:
+        raise ValueError(f"{path}: the card lacks {', '.join(missing)}")
+    # the model bench writes zero supply currents first and the fitted ones last
+    unfinished = [name for name in FITTED if name.startswith("idd_") and parameters[name] <= 0]
+    if unfinished:
+        raise ValueError(f"{path}: {', '.join(unfinished)} not positive: the model bench run did not finish")
     return parameters
 
 
@@ -190,10 +201,24 @@ def choose_card(corner, fits):
     """The card text and where it came from: fitted at the corner, or the model's defaults at typical."""
     if fits:
         path = find_card(fits, corner)
-        return card_text(read_card(path, corner), f"fitted at {corner}"), f"fitted by the model bench at {corner}, {path}"
+        source = f"fitted by the model bench at {corner}, {path}"
+        return card_text(read_card(path, corner), source), source
     if corner != "typical":
         raise ValueError(f"{corner}: the model's defaults are fitted at typical; give a model bench run (--fits)")
-    return card_text({}, "defaults of model/cavlume.va"), "defaults of model/cavlume.va, fitted at typical"
+    source = "defaults of model/cavlume.va, fitted at typical"
+    return card_text({}, source), source
+
+
+def card_source(folder):
+    """Where the card of an earlier run came from, from the first line of its copy."""
+    path = Path(folder) / CARD
+    try:
+        first = path.read_text().split("\n", 1)[0]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not first.startswith("* ") or not first[2:].strip():
+        raise ValueError(f"{path}: no source line")
+    return first[2:].strip()
 
 
 # runs
@@ -233,6 +258,9 @@ def spiceinit(kit, osdi=OSDI):
 def simulate(folder, record, corner, head):
     """Run one record's deck at a corner in its folder; fails on an ngspice error, exit code or time-out."""
     body = (ROOT / "bench" / f"records_{record}.sp").read_text()
+    # an earlier run's vectors must not stand in for a run that writes none
+    for name in OUTPUTS[record]:
+        (folder / name).unlink(missing_ok=True)
     deck = folder / f"records_{record}.sp"
     log = folder / f"records_{record}.log"
     deck.write_text(f"* records_{record} at {corner}\n{head}.include \"{CARD}\"\n{body}\n.end\n")
@@ -566,6 +594,9 @@ def main(argv=None):
     if any(record not in RECORDS for record in records):
         print(f"cavlume.records: the records are {', '.join(RECORDS)}", file=sys.stderr)
         return 2
+    if arguments.no_sim and arguments.fits:
+        print("cavlume.records: --no-sim judges the cards of the earlier run; --fits has no place", file=sys.stderr)
+        return 2
     out = Path(arguments.out).resolve()
     command = " ".join(["python3 -m cavlume.records", *map(shlex.quote, argv)])
     results, setup_errors = [], []
@@ -586,9 +617,11 @@ def main(argv=None):
     for corner in names:
         folder = out / corner
         try:
-            text, card = choose_card(corner, arguments.fits)
             head = None
-            if not arguments.no_sim:
+            if arguments.no_sim:
+                card = card_source(folder)
+            else:
+                text, card = choose_card(corner, arguments.fits)
                 (folder / "spice").mkdir(parents=True, exist_ok=True)
                 (folder / "spice" / ".spiceinit").write_text(init)
                 (folder / CARD).write_text(text)

@@ -363,3 +363,20 @@ high at 100 pA of light, all of it at the low end, where the row is judged in % 
 reading. Every stage is now fitted in proportion to its output (each point weighs
 1/y^2), the return reads 503.3 pA, and the largest difference is 0.050 % at typical and
 0.253 % at fast_hot (``model``, extracted core).
+
+Model powered down by a skewed mode change
+------------------------------------------
+The light sequence of ``make records`` changes from high to medium gain with GS1 falling
+1 us before GS2 rises, as the system bench does, so GS passes 00 for a microsecond. The
+model decoded 00 at once: it clamped the cathodes, emptied S and took 3.67 ms to come
+within 1 % of the medium-gain level, which still read -3.3 pA at its end (typical, default
+card). The transistors hold PD at 1.5 mV through the same change (``pd_skew``), and their
+slowest mode change takes 1.01 ms (``system``). cav_bias asserts PD only after 00 has
+lasted about 10 us and releases it at once; the model now does the same through an
+internal node that 00 charges to its trip point in t_pd = 10 us and any other code empties
+in about t_pd / 1000. The change now takes 0.34 ms, as it does with no skew, and reads
+-0.24 pA. The step that turns that node into PD is steep enough to equal the decoded
+power-down exactly wherever GS sits at a rail, so no DC figure moved: the model bench gives
+the same card and 0.050 % at typical. The wake from power-down, which the model does not
+fit, moved from 5.91 to 6.07 ms, since S now leaves power-down a few nanoseconds after the
+select lines and starts from a slightly different level.

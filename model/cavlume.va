@@ -5,8 +5,8 @@
 module cavlume(KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS);
     inout KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS;
     electrical KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS;
-    // S current in nA, IOUT in uA
-    electrical ns, no;
+    // S current in nA, IOUT in uA, power-down delay from 0 to 1
+    electrical ns, no, npd;
 
     // Fitted at each corner by `python3 -m cavlume.model`; defaults from typical.
     // signal path
@@ -43,8 +43,10 @@ module cavlume(KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS);
 
     // mode decode
     parameter real v_gs_soft = 0.05 from (0:inf);
+    // PD asserts once GS = 00 has lasted t_pd (cav_bias, about 10 us); leaving 00 resets it at once
+    parameter real t_pd = 10e-6 from (0:inf);
 
-    real vdd, g2, g1, w_high, w_medium, w_low, on, off;
+    real vdd, g2, g1, w_high, w_medium, w_low, on, off, pd, awake;
     real i_kl, i_kd, i_s, g_s, s_pos, i_x, i_in, i_in_pos, seg, i_target, comp;
 
     analog begin
@@ -59,19 +61,28 @@ module cavlume(KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS);
         on = w_high + w_medium + w_low;
         off = 1.0 - on;
 
+        // power-down delay: 00 charges npd towards 1, crossing 0.5 after t_pd; any other
+        // code empties it in about t_pd / 1000. The step is steep enough that pd equals off
+        // in double precision wherever GS sits at a rail, so no DC figure moves.
+        // A skewed mode change passes 00 for a microsecond and must not power down.
+        I(npd) <+ (1.0 + 1e3 * on) * (V(npd) - off);
+        I(npd) <+ ddt(t_pd / ln(2.0) * V(npd));
+        pd = 0.5 * (1.0 + tanh((V(npd) - 0.5) / 0.02));
+        awake = 1.0 - pd;
+
         // cathodes held at VREF, fed from VDD through the followers; clamped in power-down
-        i_kl = on * g_cath * (V(VREF, VSS) - V(KL, VSS));
-        i_kd = on * g_cath * (V(VREF, VSS) - V(KD, VSS));
+        i_kl = awake * g_cath * (V(VREF, VSS) - V(KL, VSS));
+        i_kd = awake * g_cath * (V(VREF, VSS) - V(KD, VSS));
         I(VDD, KL) <+ i_kl;
         I(VDD, KD) <+ i_kd;
-        I(KL, VSS) <+ off * g_clamp * V(KL, VSS);
-        I(KD, VSS) <+ off * g_clamp * V(KD, VSS);
+        I(KL, VSS) <+ pd * g_clamp * V(KL, VSS);
+        I(KD, VSS) <+ pd * g_clamp * V(KD, VSS);
 
         // S: light minus dark through the chains, keep-alive and offset
-        i_s = on * (ratio * (i_kl - i_kd) + i_ka + offset);
+        i_s = awake * (ratio * (i_kl - i_kd) + i_ka + offset);
 
         // S pole, tau_s at 1 nA and shorter in proportion to the current
-        g_s = (abs(V(ns)) + 1e9 * i_s_min) + off * 1e3;
+        g_s = (abs(V(ns)) + 1e9 * i_s_min) + pd * 1e3;
         I(ns) <+ 1e-9 * g_s * (V(ns) - 1e9 * i_s);
         I(ns) <+ ddt(1e-9 * tau_s * V(ns));
 
@@ -93,11 +104,12 @@ module cavlume(KL, KD, VREF, IBIAS, GS2, GS1, IOUT, VDD, VSS);
         comp = 0.5 * (1.0 - tanh((V(IOUT, VSS) - vdd + v_comp) / v_soft - 2.3));
         I(VDD, IOUT) <+ 1e-6 * V(no) * comp;
 
-        // supply: static part by mode, chain copies and the x10 output
-        I(VDD, VSS) <+ w_high * idd_high + w_medium * idd_medium + w_low * idd_low + off * idd_off
-                       + on * (i_kl + i_kd + i_x);
+        // supply: static part by mode, chain copies and the x10 output; while 00 waits for
+        // PD, the high-gain part (the three differ by under 0.1 %)
+        I(VDD, VSS) <+ w_high * idd_high + w_medium * idd_medium + w_low * idd_low + (off - pd) * idd_high
+                       + pd * idd_off + awake * (i_kl + i_kd + i_x);
 
         // IBIAS sunk while awake, opened in power-down
-        I(IBIAS, VSS) <+ (on / r_ibias + off * g_off) * V(IBIAS, VSS);
+        I(IBIAS, VSS) <+ (awake / r_ibias + pd * g_off) * V(IBIAS, VSS);
     end
 endmodule

@@ -118,7 +118,9 @@ the array input, and the selected segment gives IOUT. S settles with a time cons
 shrinks with its current, as a mirror input does, and the output with one more pole. IOUT
 falls off as V(IOUT) comes within the compliance margin of VDD, and the supply current is
 a static part for each mode, or for power-down, plus the chain copies and the output. GS2
-and GS1 are decoded with tanh steps around VDD/2, so the model is continuous everywhere.
+and GS1 are decoded with tanh steps around VDD/2, so the model is continuous everywhere, and
+power-down asserts only once 00 has lasted 10 us, as in cav_bias, so a skewed mode change,
+which passes 00 for a microsecond, leaves it awake.
 `make model` compiles it with OpenVAF into `build/model/cavlume.osdi`, which every ngspice
 run of `signoff/cavlume.toml` loads through its [spice] osdi key; `make sim` and `make
 test` build it first.
@@ -145,6 +147,11 @@ settling poles are not fitted: their defaults follow the step bench at typical (
 | v_comp_v, compliance margin at 10 uA | 1.05 | 1.13 | 1.10 | 0.97 |
 | idd_high_ua, static, IBIAS aside | 1.540 | 1.532 | 1.532 | 1.558 |
 | run time of the bench, s | 75 | 88 | 80 | 77 |
+
+`make records` runs three records on the model alone that are too long for CI: the full
+transfer of every mode at 200 points, the dark residual from 0 to 70 C, and an 80 ms light
+sequence through every mode. They and their results, all from the model, are in
+[doc/records.rst](doc/records.rst).
 
 ## Drawn core
 
@@ -176,6 +183,7 @@ Other targets serve the work on the design:
 |---|---|
 | `make layout` | draws the core into `build/layout/cav_core.gds` and its picture into `doc/img/cav_core_layout.png` |
 | `make model` | compiles the Verilog-A model `model/cavlume.va` with OpenVAF into `build/model/cavlume.osdi` |
+| `make records` | runs the records on the model (transfer, dark residual against temperature, light sequence) into `build/records/*.txt` and `summary.txt`, at typical with the model's defaults; `RECORD_CORNERS=all MODEL_RUN=DIR` takes each corner's card from a model bench run (`signoff sim signoff/cavlume.toml model --out DIR`) |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make netlists` | regenerates `bench/cav_top_open.spice`, the loops bench's netlist, from `spice/`; a pytest case fails while it is stale |
 | `make nodesets` | regenerates the starting guesses `bench/cav_nodeset.spice` and `bench/cav_nodeset_open.spice` from the op_guess bench at three supplies; run it after a circuit change |
@@ -195,7 +203,7 @@ scipy, matplotlib, pytest and the klayout module; `.ci/run` installs the Python 
 | `spice/` | one block a file: cav_ota, cav_eqn, cav_eqp, cav_chains, cav_x10, cav_out, cav_bias, and the levels cav_core and cav_top |
 | `layout/` | the core's layout script: device table, placement table, wiring |
 | `model/` | the Verilog-A model of cav_top |
-| `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture), the crossings configurations and the operating-point guesses; `cav_top_open.spice` and `cav_nodeset*.spice` are generated (see above), `cav_nodeset_seed.spice` is hand-written |
-| `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the model bench (its decks, fits and comparison), the main plot, our rule measurement on the layout, and the generators of the loops bench netlist and the starting guesses |
+| `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture, and the model's fixture for the records), the crossings configurations and the operating-point guesses; `cav_top_open.spice` and `cav_nodeset*.spice` are generated (see above), `cav_nodeset_seed.spice` is hand-written |
+| `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the model bench (its decks, fits and comparison), the records on the model, the main plot, our rule measurement on the layout, and the generators of the loops bench netlist and the starting guesses |
 | `tests/` | pytest tests of the measurements; `tests/cases` holds their input files, `tests/faults` the planted faults |
 | `signoff/` | the sign-off configurations (cavlume, and core for the drawn core), the locked limits (an unchanged copy) and the pending list |

@@ -166,6 +166,8 @@ def read_card(path, corner, known=None):
             raise ValueError(f"{path}: {name} = {value!r} is not a number") from None
         if not math.isfinite(number):
             raise ValueError(f"{path}: {name} is not finite")
+        if name in parameters:
+            raise ValueError(f"{path}: {name} is set twice")
         parameters[name] = number
     missing = [name for name in FITTED if name not in parameters]
     if missing:
@@ -307,7 +309,7 @@ class Case:
 
 
 def worst(values, keys):
-    """Value of largest magnitude and its key; the first one on a tie, whatever the order."""
+    """Value of largest magnitude and its key (the first in order on a tie)."""
     values = np.asarray(values, dtype=float)
     if values.size == 0 or values.size != len(keys):
         raise ValueError("no values, or not one key for each")
@@ -359,7 +361,8 @@ def transfer_figures(iin, iout, gain):
 
 
 def transfer(folder, bounds):
-    figures = {mode: transfer_figures(*read_transfer(folder, mode), GAIN[mode]) for mode in MODES}
+    sweeps = {mode: read_transfer(folder, mode) for mode in MODES}
+    figures = {mode: transfer_figures(*sweeps[mode], GAIN[mode]) for mode in MODES}
     cases = []
     for mode in MODES:
         cases.append(Case(f"gain error, {mode}", abs(figures[mode]["gain_error_pct"]), "%",
@@ -373,7 +376,7 @@ def transfer(folder, bounds):
                      f"{f['ideal_worst_pct_fs']:14.5f}")
     lines += ["", "points: light nA, IOUT uA, error from the ideal gain % of reading"]
     for mode in MODES:
-        iin, iout = read_transfer(folder, mode)
+        iin, iout = sweeps[mode]
         lines.append(f"{mode} (x{GAIN[mode]:g})")
         lines += [f"  {1e9 * a:12.6g}  {1e6 * b:12.6g}  {c:+9.4f}"
                   for a, b, c in zip(iin[::-1], iout[::-1], figures[mode]["reading_pct"][::-1])]

@@ -137,8 +137,9 @@ These are the conditions of every bench (the fixture of the sign-off configurati
 Electrical characteristics
 --------------------------
 
-The figures below come from one CI run of ``signoff run signoff/cavlume.toml`` on a clean
-clone, the run that the project's Results table names. Every bench of that run simulates
+The figures below come from one CI run of revision 7a0f467 on a clean clone (``signoff run
+signoff/cavlume.toml`` and ``signoff/core.toml``), the run that the project's Results table
+names. Every bench of that run simulates
 the core on its extraction (capacitance only) and the other blocks as schematics; this is
 "extracted core" below. A row holds at every corner unless a corner is named; the dark
 rows are at 70 C.
@@ -179,14 +180,14 @@ rows are at 70 C.
      - CI, dark
    * - Residual shift with gmin and abstol 100 times tighter (dark_gmin)
      - at most 1 pA
-     - 0.0035 pA worst
+     - 0.0065 pA worst
      - all four
      - extracted core
      - CI, dark
    * - Input-referred error at 1 nA, worst mode (function_typical, function)
      - within 50 pA
-     - 1.41 pA typical, 1.17 pA slow_cold; not read at slow_hot and fast_hot
-     - all four
+     - 1.41 / 1.17 / 10.31 / 13.90 pA
+     - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, system
    * - Gain error, 10 to 90 % of full scale (gain_error)
@@ -215,8 +216,8 @@ rows are at 70 C.
      - CI, loops
    * - PD during a skewed 01 to 10 change (pd_skew)
      - at most 0.1 V
-     - 1.5 mV typical, 1.3 mV slow_cold; not read at slow_hot and fast_hot
-     - all four
+     - 1.5 / 1.3 / 1.6 / 1.7 mV
+     - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, system
    * - Supply current in the dark, high gain (idd_dark)
@@ -239,7 +240,7 @@ rows are at 70 C.
      - CI, power
    * - Output shift after a 100 mV supply step, stretch (supply_step)
      - at most 1 %
-     - 2.77 / 3.44 / 2.83 / 2.23 %, missed
+     - 2.82 / 3.49 / 2.87 / 2.27 %, missed
      - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, supply
@@ -251,13 +252,18 @@ rows are at 70 C.
      - CI, core_sub (core configuration)
    * - Model against the transistors, 100 pA to 10 nA (model_agreement)
      - at most 2 % of reading
-     - not yet built
-     - all four
-     - model
-     - none yet
+     - 0.050 / 0.029 / 0.110 / 0.253 %
+     - typical / slow_cold / slow_hot / fast_hot
+     - model against extracted core
+     - CI, model
+   * - Gain of the x10 stage as the model bench fits it (x10_ratio, own row)
+     - 9.8 to 10.2
+     - 10.0009 / 9.9997 / 9.9998 / 10.0132
+     - typical / slow_cold / slow_hot / fast_hot
+     - schematic
+     - CI, model
 
-The system bench at slow_hot and fast_hot ran past the time-out of that run, so function and
-pd_skew stand open there. The same run recorded these figures, which no row locks:
+The same run recorded these figures, which no row locks:
 
 .. list-table::
    :header-rows: 1
@@ -270,28 +276,28 @@ pd_skew stand open there. The same run recorded these figures, which no row lock
    * - Wake-up from power-down to within 1 %, ms (system)
      - 5.92
      - 5.99
-     - not read
-     - not read
+     - 5.61
+     - 4.75
    * - Slowest change between gain modes to within 1 %, ms (system)
      - 1.01
      - 0.92
-     - not read
-     - not read
+     - 1.09
+     - 1.14
    * - Dark to 1 nA of light, to within 1 %, ms (system)
      - 5.35
      - 5.11
-     - not read
-     - not read
+     - 6.50
+     - 5.83
    * - Fall from 10 nA to 1 nA to within 1 %, ms (step)
      - 3.04
      - 2.90
      - 4.25
      - 3.56
    * - Release from 2 uA of light to within 1 % at 1 nA, ms (step)
-     - 5.89
-     - 5.49
-     - 4.35
-     - 6.31
+     - 5.90
+     - 5.50
+     - 4.37
+     - 6.33
    * - Peak output shift for a 10 % IBIAS step, % (supply)
      - 3.98
      - 4.33
@@ -300,11 +306,11 @@ pd_skew stand open there. The same run recorded these figures, which no row lock
    * - Lowest cathode voltage through the system run, V (system)
      - -0.011
      - -0.013
-     - not read
-     - not read
+     - -0.009
+     - -0.008
 
 IOUT carries short glitches at the GS edges: up to 1.4 uA for microseconds at a mode change
-and about 24 uA at wake-up (system, typical, extracted core). A reader that samples IOUT
+and 24 uA at wake-up at typical, 27 uA at fast_hot (system, extracted core). A reader that samples IOUT
 should wait for the settling times above. The output array's own leakage into IOUT with no
 signal is 1.2 pA in low gain at typical and 155 pA at fast_hot (``signoff sim
 signoff/cavlume.toml block_out``, schematic), 16 pA at the input in low gain.
@@ -357,7 +363,8 @@ The split has three reasons.
   g_m, and in weak inversion g_m follows the current. With the x10 in front, the array
   input carries ten times the input: 10 nA at 1 nA of light, against the x100 segment's
   100 pF of gate, a time constant near 0.5 ms. A x1000 array on S would hang about 1 nF of
-  gate on a node carrying 1 nA, some 50 ms.
+  gate on a node carrying 1 nA, some 50 ms (an estimate from C over g_m; we did not
+  simulate that variant).
 * Size. A x1000 segment of the same units would take 1,000 units of 650 um2; the split
   needs 111, plus the x10's input unit and its ten copies.
 * Current. The largest current inside the IP is the full scale itself: 10 uA through the
@@ -562,10 +569,24 @@ own-well PMOS stand in one row. The three 5.8 pF equaliser capacitors are MIM be
 NMOS rows. How it is drawn, and the leakage of the own wells to the substrate (under 0.5 pA
 at S at fast_hot), are in Drawn core.
 
+Model
+-----
+
+``model/cavlume.va`` is a Verilog-A model of the IP with the same pins, for system
+simulation; ``make model`` compiles it with OpenVAF into ``build/model/cavlume.osdi``,
+which ngspice loads with its ``osdi`` command in a start-up file. Its defaults are the typical corner; the model
+bench (``model``) fits a card for each corner from short runs of the blocks and compares
+the model with the transistors in high gain from 100 pA to 10 nA: 0.050, 0.029, 0.110 and
+0.253 % of reading at typical, slow_cold, slow_hot and fast_hot (CI, model, against the
+extracted core). The DC transfer, the offset at zero light, the output compliance and the
+supply current per mode are fitted; the settling poles are not, and the model has no
+temperature of its own. Records that run on the model alone (every mode at 200 points,
+the residual from 0 to 70 C, an 80 ms light sequence) are in "Records on the model".
+
 Open items
 ----------
 
-The pending list of the sign-off holds what is not met yet: the Verilog-A model and its row
-model_agreement; function and pd_skew at slow_hot and fast_hot, where the system bench ran
-past the time-out; the 5 ms wake-up target; the array's 100 pA leakage budget at fast_hot.
-The stretch rows dark_residual_stretch and supply_step are missed and gate nothing.
+The sign-off's pending list holds what is not met yet: our 5 ms wake-up target (5.92 ms
+at typical, 5.99 ms at slow_cold and 5.61 ms at slow_hot; met at fast_hot with 4.75 ms)
+and our 100 pA budget for the array's leakage into IOUT at fast_hot (155 pA). The stretch
+rows dark_residual_stretch and supply_step are missed and gate nothing.

@@ -40,61 +40,63 @@ by transistors in cav_bias, and the system bench covers the decode at every corn
 
 ## Results
 
-The figures below were made by one CI run of `signoff run signoff/cavlume.toml`
-(configuration cavlume) on a clean clone, with the core (cav_core) simulated on its
-extraction and every other block as its schematic. The bench and corner of each are
-named. Rows still open are listed in `signoff/pending`.
+The figures below were made by one CI run (`.ci/run`) of revision 7a0f467 on a clean
+clone, which took 21 min 45 s and ended SIGNOFF PASS for both configurations. In
+`signoff run signoff/cavlume.toml` (configuration cavlume) the core (cav_core) is simulated
+on its extraction and every other block as its schematic. The bench and corner of each
+figure are named. What is still open is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | dark_residual | within 50 pA, mean +/- 3 sigma | -34.8 to +29.4 pA | dark, typical at 70 C, 30 samples | met |
 | dark_residual_stretch | within 20 pA | -34.8 to +29.4 pA | dark, typical at 70 C, 30 samples | missed (stretch) |
 | cathode_match | within 10 mV, mean +/- 3 sigma | -5.6 to +6.3 mV | dark, typical at 70 C, 30 samples | met |
-| dark_gmin | at most 1 pA | 0.0035 pA worst | dark, every corner at 70 C | met |
+| dark_gmin | at most 1 pA | 0.0065 pA worst (fast_hot) | dark, every corner at 70 C | met |
 | dark_typical (own row) | within 50 pA | 0.05 pA | dark, typical at 70 C, no mismatch | met |
 | function_typical | within 50 pA | 1.41 pA | system, typical | met |
-| function | within 50 pA | 1.41 pA typical, 1.17 pA slow_cold; not read at the hot corners (time-out) | system, every corner | open |
+| function | within 50 pA | 1.41 / 1.17 / 10.31 / 13.90 pA | system, typical / slow_cold / slow_hot / fast_hot | met |
 | gain_error | at most 3 % | 0.10 % worst (slow_hot) | transfer, every corner | met |
 | linearity | at most 1 % of full scale | 0.016 % worst (fast_hot) | transfer, every corner | met |
 | settling | at most 1 ms | 0.65 / 0.62 / 0.79 / 0.71 ms | step, typical / slow_cold / slow_hot / fast_hot | met |
 | phase_margin | at least 50 deg | 60.5 / 63.5 / 63.5 / 57.3 deg | loops, typical / slow_cold / slow_hot / fast_hot | met |
-| pd_skew (own row) | PD at most 0.1 V in a skewed 01 to 10 change | 1.5 mV typical, 1.3 mV slow_cold; not read at the hot corners | system, every corner | met |
+| pd_skew (own row) | PD at most 0.1 V in a skewed 01 to 10 change | 1.5 / 1.3 / 1.6 / 1.7 mV | system, typical / slow_cold / slow_hot / fast_hot | met |
 | idd_dark | at most 8 uA | 2.64 uA | power, typical | met |
 | idd_off | at most 50 nA | 2.84 nA | power, fast_hot | met |
 | idd_off_light (own row) | at most 50 nA, 1 uA of light | 2.72 nA | power, fast_hot | met |
-| model_agreement | at most 2 % of reading | 0.050 / 0.029 / 0.110 / 0.253 % | model (`signoff sim`), typical / slow_cold / slow_hot / fast_hot | met |
-| x10_ratio (own row) | 9.8 to 10.2 | 10.0009 / 9.9997 / 9.9998 / 10.0132 | model (`signoff sim`), typical / slow_cold / slow_hot / fast_hot | met |
-| supply_step | at most 1 % | 2.77 / 3.44 / 2.83 / 2.23 % | supply, typical / slow_cold / slow_hot / fast_hot | missed (stretch) |
+| model_agreement | at most 2 % of reading | 0.050 / 0.029 / 0.110 / 0.253 % | model, typical / slow_cold / slow_hot / fast_hot | met |
+| x10_ratio (own row) | 9.8 to 10.2 | 10.0009 / 9.9997 / 9.9998 / 10.0132 | model, typical / slow_cold / slow_hot / fast_hot | met |
+| supply_step | at most 1 % | 2.82 / 3.49 / 2.87 / 2.27 % | supply, typical / slow_cold / slow_hot / fast_hot | missed (stretch) |
 
 The drawn core's own configuration, `signoff/core.toml`, is in the same CI run: DRC with
 no violation in the kit's deck, an LVS match, and its row, the subtraction error at S
-(within 10 pA), at 0.3 to 1.9 pA over typical, slow_cold, slow_hot and fast_hot at 70 C.
-Both planted circuit faults of `signoff/cavlume.toml` (the core's inputs swapped at its
-instance, and the dark cascode drawn onto S in the layout script) fail the dark_typical
-row, and the planted layout fault of `signoff/core.toml` (a cascode well drawn on VDD)
-fails LVS. The third fault, the x10 output stack drawn nine units wide, came after that
-run: in a patched copy the model bench fits an x10 gain of 9.0008 at typical and misses
-the x10_ratio row (`signoff sim`).
+(within 10 pA), at 0.67 / 0.32 / 0.32 / 1.93 pA at typical / slow_cold / slow_hot /
+fast_hot, all at 70 C. The three planted circuit faults of `signoff/cavlume.toml` are
+caught in that run: the core's inputs swapped at its instance (dark_typical reads
+-999.8 pA) and the dark cascode drawn onto S in the layout script (+1958.9 pA) fail the
+dark_typical row, and the x10 output stack drawn nine units wide fails the x10_ratio row
+through the model bench's fitted x10 gain (9.00 to 9.01 at every corner). The planted
+layout fault of `signoff/core.toml` (a cascode well drawn on VDD) fails LVS.
 
 Recorded figures (not locked), from the same run unless named:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| wake from power-down to 1 %, ms (system; target 5) | 5.92 | 5.99 | not read | not read |
-| slowest mode change to 1 %, ms (system) | 1.01 | 0.92 | not read | not read |
-| dark to light, ms (system) | 5.35 | 5.11 | not read | not read |
-| largest PD during the skewed 01 to 10 change, mV (system) | 1.5 | 1.3 | not read | not read |
-| lowest cathode voltage, V (system) | -0.011 | -0.013 | not read | not read |
+| wake from power-down to 1 %, ms (system; target 5) | 5.92 | 5.99 | 5.61 | 4.75 |
+| slowest mode change to 1 %, ms (system) | 1.01 | 0.92 | 1.09 | 1.14 |
+| dark to light, ms (system) | 5.35 | 5.11 | 6.50 | 5.83 |
+| lowest cathode voltage, V (system) | -0.011 | -0.013 | -0.009 | -0.008 |
 | fall 10 nA to 1 nA, ms (step) | 3.04 | 2.90 | 4.25 | 3.56 |
-| release from 2 uA, ms (step) | 5.89 | 5.49 | 4.35 | 6.31 |
+| release from 2 uA, ms (step) | 5.90 | 5.50 | 4.37 | 6.33 |
 | output shift for a 10 % IBIAS step, peak, % (supply) | 3.98 | 4.33 | 3.99 | 3.58 |
 | eq A distance from its floor at 1 uA / ceiling at the least current, mV (loops) | 296 / 631 | 209 / 847 | 262 / 599 | 388 / 410 |
 | least low-frequency loop gain (loops) | 4062 | 3973 | 3995 | 1565 |
+| system bench run time in that CI run, s | 748 | 753 | 644 | 674 |
 | array leakage into IOUT, low / high gain, no signal, pA (block_out, `signoff sim`, budget 100) | 1.2 / 3.9 | 0.05 / 1.3 | 123 / 114 | 155 / 139 |
 | array full-scale compliance in low gain, V (block_out, `signoff sim`) | 2.26 | 1.89 | 1.91 | 2.64 |
 
 The glitches on IOUT at the GS edges last microseconds: up to 1.4 uA at a mode change and
-about 24 uA at wake-up (system, typical), when the selected gate line starts from VSS. The
+24 uA at wake-up at typical, 27 uA at fast_hot (system), when the selected gate line starts
+from VSS. The
 block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`, `block_out`,
 `block_match`) print the figures of each block that no row locks; `signoff run` skips
 them, so they are run with `signoff sim signoff/cavlume.toml BENCH --corner CORNER`
@@ -137,7 +139,7 @@ prints the largest difference in % of the transistors' reading as `error_pct`. T
 settling poles are not fitted: their defaults follow the step bench at typical (1 to
 10 nA in 0.55 ms against 0.65 ms, 10 to 1 nA in 3.07 ms against 3.04 ms).
 
-| Figure (model bench, `signoff sim`) | typical | slow_cold | slow_hot | fast_hot |
+| Figure (model bench, the CI run above) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | error_pct, worst at 100 pA, % | 0.050 | 0.029 | 0.110 | 0.253 |
 | ratio, chain | 1.00004 | 1.00000 | 1.00000 | 1.00040 |
@@ -147,7 +149,7 @@ settling poles are not fitted: their defaults follow the step bench at typical (
 | i_ret_pa, keep-alive return | 503.3 | 502.8 | 501.5 | 505.4 |
 | v_comp_v, compliance margin at 10 uA | 1.05 | 1.13 | 1.10 | 0.97 |
 | idd_high_ua, static, IBIAS aside | 1.540 | 1.532 | 1.532 | 1.558 |
-| run time of the bench, s | 75 | 88 | 80 | 77 |
+| run time of the bench, s | 67 | 106 | 95 | 85 |
 
 `make records` runs three records on the model alone that are too long for CI: the full
 transfer of every mode at 200 points, the dark residual from 0 to 70 C, and an 80 ms light

@@ -574,14 +574,15 @@ Model
 
 ``model/cavlume.va`` is a Verilog-A model of the IP with the same pins, for system
 simulation; ``make model`` compiles it with OpenVAF into ``build/model/cavlume.osdi``,
-which ngspice loads with its ``osdi`` command in a start-up file. Its defaults are the typical corner; the model
-bench (``model``) fits a card for each corner from short runs of the blocks and compares
-the model with the transistors in high gain from 100 pA to 10 nA: 0.050, 0.029, 0.110 and
-0.253 % of reading at typical, slow_cold, slow_hot and fast_hot (CI, model, against the
-extracted core). The DC transfer, the offset at zero light, the output compliance and the
-supply current per mode are fitted; the settling poles are not, and the model has no
-temperature of its own. Records that run on the model alone (every mode at 200 points,
-the residual from 0 to 70 C, an 80 ms light sequence) are in "Records on the model".
+which ngspice loads with its ``osdi`` command in a start-up file. Its defaults are the
+typical corner; the model bench (``model``) fits a card for each corner from short runs of
+the blocks and compares the model with the transistors in high gain from 100 pA to 10 nA:
+0.050, 0.029, 0.110 and 0.253 % of reading at typical, slow_cold, slow_hot and fast_hot
+(CI, model, against the extracted core). The DC transfer, the offset at zero light, the
+output compliance and the supply current per mode are fitted; the settling poles are not,
+and the model has no temperature of its own. Records that run on the model alone (every
+mode at 200 points, the residual from 0 to 70 C, an 80 ms light sequence) are in "Records
+on the model".
 
 Open items
 ----------

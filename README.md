@@ -25,7 +25,8 @@ The review of the plan and what covers each finding are in
 [doc/design_notes.rst](doc/design_notes.rst), and the drawn core in
 [doc/core_layout.rst](doc/core_layout.rst). The datasheet, for a designer who uses the IP,
 is [doc/datasheet.rst](doc/datasheet.rst). The IP has no logic: GS2 and GS1 are decoded
-by transistors in cav_bias, and the system bench covers the decode at every corner.
+by transistors in cav_bias and the system bench covers the decode at every corner, so there
+is no logic bench, reset test or digital flow.
 
 ## Pins
 

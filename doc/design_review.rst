@@ -159,7 +159,8 @@ configuration, bench and corner; the figures themselves are in the README and in
        level; GA and GB rest at VSS in power-down; S is held at IBLS through the window,
        about 0.18 V above its level at 1 nA (typical).
      - ``system`` prints ``wake_ms`` at every corner (target 5 ms, not yet met; listed in
-       ``signoff/pending``); rows ``function`` and ``pd_skew`` at slow_cold.
+       ``signoff/pending``); rows ``function`` and ``pd_skew`` at every corner, slow_cold
+       among them.
    * - R16
      - moderate
      - The bench IBIAS source turns a 100 mV supply step into a 121 % bias step, and at

@@ -285,7 +285,7 @@ every corner with 1e-16 (copies of the rerun alone, 11 ms, 179 to 240 s), which 
 now sets for that rerun. Run by hand with chgtol = 1e-15 throughout, the whole system bench
 took 496 s at typical, 438 s at slow_hot and 442 s at fast_hot; with the rerun at 1e-16 it
 took 631 s at slow_cold by hand, and 644 to 753 s per corner in the CI run of 7a0f467,
-which took 21 min 45 s in all. The figures at typical did not move (function 1.41 pA, PD
+which took 21 min 45 s in all (19 min 09 s for the CI run of 48bceac). The figures at typical did not move (function 1.41 pA, PD
 skew 1.5 mV), and function and pd_skew are now read and met at slow_hot and fast_hot
 (10.3 and 13.9 pA; 1.6 and 1.7 mV). The bench runs with schematic blocks around the
 extracted core throughout.

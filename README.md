@@ -42,7 +42,9 @@ is no logic bench, reset test or digital flow.
 ## Results
 
 The figures below were made by one CI run (`.ci/run`) of revision 7a0f467 on a clean
-clone, which took 21 min 45 s and ended SIGNOFF PASS for both configurations. In
+clone, which took 21 min 45 s and ended SIGNOFF PASS for both configurations; a later CI
+run of revision 48bceac (the datasheet and the records merged in) printed the same figures
+in 19 min 09 s. In
 `signoff run signoff/cavlume.toml` (configuration cavlume) the core (cav_core) is simulated
 on its extraction and every other block as its schematic. The bench and corner of each
 figure are named. What is still open is listed in `signoff/pending`.

@@ -176,7 +176,10 @@ XCORE kl kd gl gd s ga ga gb gb gc gc ibeq ibped 0 vdd 0 cav_core
 * S into the x10 stage through an ammeter, the x10 output into a stand-in array diode
 VS s sx 0
 XX10 sx g10 g10 x10o ibls 0 vdd 0 cav_x10
-XMAI x10o x10o vdd vdd sg13_hv_pmos w=10u l=2u ; stands for the array's input diode
+* A plain diode in place of the array's cascoded input: the x10 output is cascoded, and a
+* stack like the array's (50u/13u under 40u/0.5u) moved the x10 current by at most 0.014 %
+* in this deck at typical.
+XMAI x10o x10o vdd vdd sg13_hv_pmos w=10u l=2u ; stand-in array input, its size not critical (above)
 
 * bias currents at the values cav_bias gives
 * Ideal sources: the keep-alive and its return are copies of one bias line in cav_bias, so
@@ -215,7 +218,10 @@ VSW sw 0 {SWEEP_TOP}
 BIN vdd s I = {KEEP_ALIVE_A:g} + 1e-9 * {LIGHT_NA}
 XX10 s g10 g10 x10o ibls 0 vdd 0 cav_x10
 VO x10o x10d 0
-XMAI x10d x10d vdd vdd sg13_hv_pmos w=10u l=2u ; stands for the array's input diode
+* A plain diode in place of the array's cascoded input: the x10 output is cascoded, and a
+* stack like the array's (50u/13u under 40u/0.5u) moved the x10 current by at most 0.014 %
+* in this deck at typical.
+XMAI x10d x10d vdd vdd sg13_hv_pmos w=10u l=2u ; stand-in array input, its size not critical (above)
 IBLS vdd ibls 100n
 .nodeset v(s)=1.1 v(g10)=0.4 v(ibls)=1.2
 
@@ -230,6 +236,17 @@ wrdata model_x10.txt ix
 .endc
 .end
 """
+
+
+def _segment_sweep(mode):
+    """Control lines that select one segment at its unit gates and sweep the signal."""
+    lines = []
+    for segment, line in zip(MODES, ("vsh", "vsm", "vsl")):
+        on = segment == mode
+        lines += [f"alter {line} dc={'$vhi' if on else 0}", f"alter {line}b dc={0 if on else '$vhi'}"]
+    lines += [f"alter vscale dc={SEGMENTS[mode]}", f"dc vsw {SWEEP_TOP} 0 -1", "let iout = i(vlo)",
+              f"wrdata model_out_{mode}.txt iout"]
+    return "\n".join(lines) + "\n"
 
 
 def out_deck(paths):
@@ -268,26 +285,7 @@ op
 let vddv = v(vdd)
 set vhi = $&vddv
 save i(vlo)
-dc vsw {SWEEP_TOP} 0 -1
-let iout = i(vlo)
-wrdata model_out_high.txt iout
-alter vsh dc=0
-alter vshb dc=$vhi
-alter vsm dc=$vhi
-alter vsmb dc=0
-alter vscale dc={SEGMENTS["medium"]}
-dc vsw {SWEEP_TOP} 0 -1
-let iout = i(vlo)
-wrdata model_out_medium.txt iout
-alter vsm dc=0
-alter vsmb dc=$vhi
-alter vsl dc=$vhi
-alter vslb dc=0
-alter vscale dc={SEGMENTS["low"]}
-dc vsw {SWEEP_TOP} 0 -1
-let iout = i(vlo)
-wrdata model_out_low.txt iout
-
+{"".join(_segment_sweep(mode) for mode in MODES)}
 * compliance in low gain at full scale, against the output voltage
 alter vsw dc={SWEEP_TOP}
 alter rload 1
@@ -299,63 +297,45 @@ wrdata model_out_compliance.txt iout
 """
 
 
-def top_deck(paths):
-    """The transistors: cav_top in the bench fixture, high gain."""
-    return f"""* Model bench: cav_top in the bench fixture, high gain, 10 nA down to 100 pA of light
-{_includes(paths, "header", "netlist", "top", "sources", "nodesets")}
+def _side_by_side(title, includes, fixture, name, fallback_off):
+    """High-gain sweep of the light in the bench fixture, the same for the transistors and the model."""
+    optran = ("* ngspice's transient fallback leaves the IP at the start of a wake-up, so it is off\n"
+              "optran 1 1 1 0 10u 0\n") if fallback_off else ""
+    return f"""* Model bench: {title} in the bench fixture, high gain, 10 nA down to 100 pA of light
+{includes}
 
 VDD vdd 0 {{vdd}}
 VSW sw 0 {SWEEP_TOP}
 BLIGHT light 0 V = {LIGHT_NA}
 VGS2 gs2 0 0
 VGS1 gs1 0 {{vdd}}
-XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p
+XFIX vdd 0 light gs2 gs1 iout {fixture} idark70=500p
 
 .control
 set num_threads=1
-* ngspice's transient fallback leaves the IP at the start of a wake-up, so it is off
-optran 1 1 1 0 10u 0
-op
+{optran}op
 {_CATHODE_CHECK.format(kl="xfix.kl", kd="xfix.kd")}
 save v(iout) v(vdd)
 dc vsw {SWEEP_TOP} 0 -1
 let iout = v(iout) / 100k
-wrdata model_top.txt iout
-{_SUPPLY_BY_MODE.format(name="model_top")}
+wrdata {name}.txt iout
+{_SUPPLY_BY_MODE.format(name=name)}
 .endc
 .end
 """
+
+
+def top_deck(paths):
+    """The transistors: cav_top in the bench fixture, high gain."""
+    return _side_by_side("cav_top", _includes(paths, "header", "netlist", "top", "sources", "nodesets"),
+                         "cav_fixture", "model_top", fallback_off=True)
 
 
 def model_deck(paths):
     """The model in the same fixture and sweep."""
-    return f"""* Model bench: the Verilog-A model of cav_top in the bench fixture, high gain
-{_includes(paths, "header", "sources", "card")}
-
-.subckt cav_fixture_model VDD VSS LIGHT GS2D GS1D IOUT idark70=500p
-NTOP KL KD VREF IBIAS GS2 GS1 IOUT VDD VSS {MODEL_NAME}
-XSUR KL KD VREF IBIAS GS2 GS1 IOUT VDD VSS LIGHT GS2D GS1D cav_surround idark70={{idark70}}
-.ends cav_fixture_model
-
-VDD vdd 0 {{vdd}}
-VSW sw 0 {SWEEP_TOP}
-BLIGHT light 0 V = {LIGHT_NA}
-VGS2 gs2 0 0
-VGS1 gs1 0 {{vdd}}
-XFIX vdd 0 light gs2 gs1 iout cav_fixture_model idark70=500p
-
-.control
-set num_threads=1
-op
-{_CATHODE_CHECK.format(kl="xfix.kl", kd="xfix.kd")}
-save v(iout) v(vdd)
-dc vsw {SWEEP_TOP} 0 -1
-let iout = v(iout) / 100k
-wrdata model_va.txt iout
-{_SUPPLY_BY_MODE.format(name="model_va")}
-.endc
-.end
-"""
+    return _side_by_side("the Verilog-A model of cav_top",
+                         _includes(paths, "header", "sources", "model_fixture", "card"),
+                         "cav_model_fixture", "model_va", fallback_off=False)
 
 
 # supply current in each mode at the least light, one operating point each
@@ -466,7 +446,8 @@ def _paths(environment):
         raise ValueError(f"not set: {', '.join(missing)} (run it as the command of a signoff bench)")
     paths = {"header": environment["SIGNOFF_HEADER"], "netlist": environment["SIGNOFF_NETLIST"],
              "top": ROOT / "spice" / "cav_top.spice", "sources": ROOT / "bench" / "cav_sources.spice",
-             "nodesets": ROOT / "bench" / "cav_nodeset.spice"}
+             "nodesets": ROOT / "bench" / "cav_nodeset.spice",
+             "model_fixture": ROOT / "bench" / "cav_model_fixture.spice"}
     for name, path in paths.items():
         if not Path(path).is_file():
             raise ValueError(f"{name}: no file {path}")

@@ -88,7 +88,7 @@ def test_swapped_subtraction_is_caught():
 
 
 def test_decks_read_header_and_netlist():
-    paths = {name: f"/{name}.spice" for name in ("header", "netlist", "top", "sources", "nodesets", "card")}
+    paths = {name: f"/{name}.spice" for name in ("header", "netlist", "top", "sources", "nodesets", "model_fixture", "card")}
     for deck in (model.core_deck, model.x10_deck, model.out_deck, model.top_deck):
         text = deck(paths)
         assert '.include "/header.spice"' in text and '.include "/netlist.spice"' in text

@@ -62,11 +62,12 @@ Time steps that collapse
 ------------------------
 Transients stopped with "timestep too small" at the GS edges (on the mode decode's input
 inverter) and at wake-up (on the photodiode junction). The kit's rppd in the bench IBIAS
-source did the same. We set chgtol = 1e-17 in the sign-off options, keep Gear
-integration with a 2 us step cap, and use a plain resistor in the bench source (no rshunt
-is set). That chgtol later stalled the hot corners (see System bench run time); the
-options now carry chgtol = 1e-15. Benches that start in power-down ramp VDD from 0 V with no operating point,
-since a powered-down IP is held only by leakage and its operating point often fails.
+source did the same. We set chgtol = 1e-17 in the sign-off options, keep Gear integration
+with a 2 us step cap, and use a plain resistor in the bench source (no rshunt is set).
+That chgtol later stalled the hot corners (see System bench run time); the options now
+carry chgtol = 1e-15. Benches that start in power-down ramp VDD from 0 V with no operating
+point, since a powered-down IP is held only by leakage and its operating point often
+fails.
 
 Node S after power-down
 -----------------------
@@ -270,25 +271,25 @@ typical (``system``, typical, with three other runs on the machine) and about 16
 at typical and slow_cold in a full CI run, but slow_hot and fast_hot still ran for more
 than 35 minutes there.
 
-The hot corners did not run slowly: they stalled. Rerun by hand at fast_hot, the
-transient reached 1.1208 ms, just after GS1 rises, with both cathodes coming up from 0 V
-through about 0.09 V, and then cycled between steps of 1e-14 and 4e-14 s with no node
-moving by more than microvolts; after 90 minutes it had not gone further. Copies of the
-deck run to 1.14 ms showed the cause: with chgtol = 1e-17 the truncation error of the
-photodiode's kit junction at 70 C (the 52 um square dantenna) is never met, while
-chgtol = 1e-15, trapezoidal integration, reltol = 1e-3, or a plain 2 pF capacitor in place
-of the junction each let the run through. The junction capacitance is part of the bench
-photodiode, so we kept it and set chgtol = 1e-15 in both configurations. The tight rerun
-of the system bench (gmin and abstol at 1e-17) then stalled the same way at slow_cold
-between 2 and 3 ms with chgtol = 1e-15, and at the hot corners with 1e-17, and ran at
-every corner with 1e-16 (copies of the rerun alone, 11 ms, 179 to 240 s), which the bench
-now sets for that rerun. Run by hand with chgtol = 1e-15 throughout, the whole system bench
-took 496 s at typical, 438 s at slow_hot and 442 s at fast_hot; with the rerun at 1e-16 it
-took 631 s at slow_cold by hand, and 644 to 753 s per corner in the CI run of 7a0f467,
-which took 21 min 45 s in all (19 min 09 s for the CI run of 48bceac). The figures at typical did not move (function 1.41 pA, PD
-skew 1.5 mV), and function and pd_skew are now read and met at slow_hot and fast_hot
-(10.3 and 13.9 pA; 1.6 and 1.7 mV). The bench runs with schematic blocks around the
-extracted core throughout.
+The hot corners did not run slowly: they stalled. Rerun by hand at fast_hot, the transient
+reached 1.1208 ms, just after GS1 rises, with both cathodes coming up from 0 V through
+about 0.09 V, and then cycled between steps of 1e-14 and 4e-14 s with no node moving by
+more than microvolts; after 90 minutes it had not gone further. Copies of the deck run to
+1.14 ms showed the cause: with chgtol = 1e-17 the truncation error of the photodiode's kit
+junction at 70 C (the 52 um square dantenna) is never met, while chgtol = 1e-15,
+trapezoidal integration, reltol = 1e-3, or a plain 2 pF capacitor in place of the junction
+each let the run through. The junction capacitance is part of the bench photodiode, so we
+kept it and set chgtol = 1e-15 in both configurations. The tight rerun of the system bench
+(gmin and abstol at 1e-17) then stalled the same way at slow_cold between 2 and 3 ms with
+chgtol = 1e-15, and at the hot corners with 1e-17, and ran at every corner with 1e-16
+(copies of the rerun alone, 11 ms, 179 to 240 s), which the bench now sets for that rerun.
+Run by hand with chgtol = 1e-15 throughout, the whole system bench took 496 s at typical,
+438 s at slow_hot and 442 s at fast_hot; with the rerun at 1e-16 it took 631 s at
+slow_cold by hand, and 644 to 753 s per corner in the CI run of 7a0f467, which took 21 min
+45 s in all (19 min 09 s for the CI run of 48bceac). The figures at typical did not move
+(function 1.41 pA, PD skew 1.5 mV), and function and pd_skew are now read and met at
+slow_hot and fast_hot (10.3 and 13.9 pA; 1.6 and 1.7 mV). The bench runs with schematic
+blocks around the extracted core throughout.
 
 Crossings of the ranges
 -----------------------

@@ -168,8 +168,9 @@ device cells by `layout/cav_core.py` and simulated on its extraction in every be
 
 ![cav_core layout](doc/img/cav_core_layout.png)
 
-The main plot (system bench, typical, from the CI run above, extracted core) shows the
-input-referred output through power-down, the modes, dark and light again:
+The main plot (system bench, typical, extracted core, from the CI run of e11923e, whose
+figures equal those of the run above) shows the input-referred output through power-down,
+the modes, dark and light again:
 
 ![System bench at typical](doc/img/system_typical.png)
 

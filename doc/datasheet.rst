@@ -318,13 +318,13 @@ signoff/cavlume.toml block_out``, schematic), 16 pA at the input in low gain.
 Typical curves
 --------------
 
-``make datasheet`` made the four plots below: it runs each bench at typical with
-``signoff sim signoff/cavlume.toml BENCH --corner typical`` into build/datasheet/ (the dark
-bench with ``--samples 30``, the other three with ``--samples 0``), each on the extracted
-core, and then ``python3 -m cavlume.sheet`` draws them; with ``make -j2 datasheet`` this
-takes about 16 minutes, mostly the system bench and the dark bench's samples. Where the CI
-run records the same figure (the residual spread, the settling, fall and wake-up times), both
-agree.
+``make datasheet`` made the four plots below: it runs each bench at typical with ``signoff
+sim signoff/cavlume.toml BENCH --corner typical`` into build/datasheet/ (the dark bench
+with ``--samples 30``, the other three with ``--samples 0``), each on the extracted core,
+and then ``python3 -m cavlume.sheet`` draws them; with ``make -j2 datasheet`` this takes
+16 to 26 minutes, by the machine's other load, mostly the system bench and the dark
+bench's samples. Where the CI run records the same figure (the residual spread, the
+settling, fall and wake-up times), both agree.
 
 .. figure:: img/transfer_modes.png
 

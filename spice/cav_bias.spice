@@ -8,11 +8,18 @@ XMI2P GS2B GS2 VDD VDD sg13_hv_pmos w=2u l=0.5u ; twice the NMOS width for a mid
 XMI1N GS1B GS1 VSS VSS sg13_hv_nmos w=1u l=0.5u ; logic
 XMI1P GS1B GS1 VDD VDD sg13_hv_pmos w=2u l=0.5u ; logic
 
+* Mode decode
+* No segment is selected before ENTRY rises, about 3.5 ms after power-down ends: in
+* the hold window S is held above its working level, the x10 output runs 25 times its
+* final current, and a selected array would have passed that to IOUT for about 2 ms.
+
 * High gain, GS = 01
 XMHA HN GS2B HNS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair
-XMHB HNS GS1 VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair
+XMHB HNS GS1 HNR VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
+XMHR HNR ENTRY VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, held off until the entry delay
 XMHC HN GS2B VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
 XMHD HN GS1 VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMHP HN ENTRY VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
 XMHE SELH HN VSS VSS sg13_hv_nmos w=2u l=0.5u ; driver for the output-array switches
 XMHF SELH HN VDD VDD sg13_hv_pmos w=4u l=0.5u ; driver
 XMHG SELHB SELH VSS VSS sg13_hv_nmos w=2u l=0.5u ; complement driver
@@ -20,9 +27,11 @@ XMHH SELHB SELH VDD VDD sg13_hv_pmos w=4u l=0.5u ; complement driver
 
 * Medium gain, GS = 10
 XMMA MN GS2 MNS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair
-XMMB MNS GS1B VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair
+XMMB MNS GS1B MNR VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
+XMMR MNR ENTRY VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, held off until the entry delay
 XMMC MN GS2 VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
 XMMD MN GS1B VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMMP MN ENTRY VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
 XMME SELM MN VSS VSS sg13_hv_nmos w=2u l=0.5u ; driver
 XMMF SELM MN VDD VDD sg13_hv_pmos w=4u l=0.5u ; driver
 XMMG SELMB SELM VSS VSS sg13_hv_nmos w=2u l=0.5u ; complement driver
@@ -30,9 +39,11 @@ XMMH SELMB SELM VDD VDD sg13_hv_pmos w=4u l=0.5u ; complement driver
 
 * Low gain, GS = 11
 XMLA LN GS2 LNS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair
-XMLB LNS GS1 VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair
+XMLB LNS GS1 LNR VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
+XMLR LNR ENTRY VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, held off until the entry delay
 XMLC LN GS2 VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
 XMLD LN GS1 VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMLP LN ENTRY VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
 XMLE SELL LN VSS VSS sg13_hv_nmos w=2u l=0.5u ; driver
 XMLF SELL LN VDD VDD sg13_hv_pmos w=4u l=0.5u ; driver
 XMLG SELLB SELL VSS VSS sg13_hv_nmos w=2u l=0.5u ; complement driver
@@ -300,6 +311,20 @@ XMTC TP1 TQB VSS VDD sg13_hv_pmos w=0.5u l=2u ; hysteresis feedback
 XMTD TN1 TIMER VSS VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
 XMTE TQB TIMER TN1 VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
 XMTF TN1 TQB VDD VSS sg13_hv_nmos w=0.5u l=2u ; hysteresis feedback
+
+* Entry timer, cleared by PD
+XMTJ1A NTJ1 GP1 VDD VDD sg13_hv_pmos w=2u l=10u ; entry timer current, one unit of the 1 nA line
+XMTJ1B ETIMER GP1 NTJ1 VDD sg13_hv_pmos w=2u l=10u ; lower half of the stack
+XCE ETIMER VSS cap_cmim w=34u l=34u ; 1.7 pF, 1 nA reaches the trip point in about 3.5 ms
+XMER ETIMER PD VSS VSS sg13_hv_nmos w=0.3u l=2u ; reset, narrow for leakage
+XMEA EP1 ETIMER VDD VDD sg13_hv_pmos w=1u l=2u ; Schmitt pull-up pair, long to limit the crowbar
+XMEB EQB ETIMER EP1 VDD sg13_hv_pmos w=1u l=2u ; Schmitt pull-up pair
+XMEC EP1 EQB VSS VDD sg13_hv_pmos w=0.5u l=2u ; hysteresis feedback
+XMED EN1 ETIMER VSS VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
+XMEE EQB ETIMER EN1 VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
+XMEF EN1 EQB VDD VSS sg13_hv_nmos w=0.5u l=2u ; hysteresis feedback
+XMEG ENTRY EQB VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter, ENTRY high once the delay is over
+XMEH ENTRY EQB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 
 * HOLD = PDB and not expired
 XMWA HOLDB PDB HWS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series pair

@@ -46,23 +46,20 @@ XMKC IBKA PD VSS VSS sg13_hv_nmos w=1u l=0.5u ; power-down clamp
 * Entry buffer
 * After a segment is selected its gate line is driven to the level of IN by this
 * follower for about 0.3 ms before the line joins IN, so the array input shares no
-* charge with a line parked at VDD. EN is high only while a segment is in its window;
-* otherwise the tail is open and both internal nodes sit at VDD, so it draws nothing.
-XMEA EN FRHB ENS1 VSS sg13_hv_nmos w=1u l=0.5u ; NAND of the three window complements
-XMEB ENS1 FRMB ENS2 VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
-XMEC ENS2 FRLB VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
-XMED EN FRHB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
-XMEE EN FRMB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
-XMEF EN FRLB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
-XMUS BT EN BT1 VSS sg13_hv_nmos w=1u l=2u ; tail switch, long so that off it leaks nothing
+* charge with a line parked at VDD. The buffer runs whenever the IP is awake: switching
+* its 1 uA tail at each mode change stepped the rail and kicked SH through the shared
+* cascode, a spike of up to 2.3 uA into IOUT. Its input device is 15 % wider than the
+* fed-back one, so the line settles a few mV above IN and the entering segment
+* approaches its current from below.
+XMUS BT PDB BT1 VSS sg13_hv_nmos w=1u l=2u ; tail switch, long so that off it leaks nothing
 XMUT1 BT1 IBKA BT2 VSS sg13_hv_nmos w=200u l=1u ng=10 ; tail, about 1 uA from the IBKA line
 XMUT2 BT2 IBKA VSS VSS sg13_hv_nmos w=200u l=1u ng=10 ; lower half of the tail
-XMUA BD IN BT VSS sg13_hv_nmos w=4u l=2u ; input pair, NMOS for IN up to VDD - 0.4 V
-XMUB BO BO BT VSS sg13_hv_nmos w=4u l=2u ; input pair, output fed back
+XMUA BD IN BT VSS sg13_hv_nmos w=23u l=4u ng=2 ; input pair, NMOS for IN up to VDD - 0.4 V, 92 um2 for 0.7 mV sigma
+XMUB BO BO BT VSS sg13_hv_nmos w=20u l=4u ng=2 ; input pair, output fed back, 15 % narrower
 XMUC BD BD VDDA VDDA sg13_hv_pmos w=8u l=4u ; mirror load
 XMUD BO BD VDDA VDDA sg13_hv_pmos w=8u l=4u ; mirror load, output
-XMUE BD EN VDDA VDDA sg13_hv_pmos w=1u l=2u ; mirror off outside the window
-XMUF BO EN VDDA VDDA sg13_hv_pmos w=1u l=2u ; parks the output at the rail
+XMUE BD PDB VDDA VDDA sg13_hv_pmos w=1u l=2u ; mirror off in power-down
+XMUF BO PDB VDDA VDDA sg13_hv_pmos w=1u l=2u ; parks the output at the rail in power-down
 XWBO BO VSS cparasitic c=30f
 
 * x100 segment control
@@ -87,9 +84,7 @@ XMHTN GH CONH IN VSS sg13_hv_nmos w=1u l=2u ; line to IN after the window
 XMHTP GH CONHB IN VDD sg13_hv_pmos w=1u l=2u ; long, so that off it leaks under 1 pA into IN
 XMHBN GH FRH BO VSS sg13_hv_nmos w=1u l=2u ; line to the buffer in the window
 XMHBP GH FRHB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
-XMHU1 GH SELH HU1 VDD sg13_hv_pmos w=0.3u l=4u ; idle line to VDD
-XMHU2 HU1 PD VDD VDD sg13_hv_pmos w=0.3u l=4u ; released in power-down
-XMHZ GH PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; line to VSS in power-down
+XMHU1 GH SELH VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
 XWGH GH VSS cparasitic c=200f
 
 * x10 segment control, as x100
@@ -112,9 +107,7 @@ XMMTN GM CONM IN VSS sg13_hv_nmos w=1u l=2u ; line to IN
 XMMTP GM CONMB IN VDD sg13_hv_pmos w=1u l=2u ; line to IN
 XMMBN GM FRM BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
 XMMBP GM FRMB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
-XMMU1 GM SELM MU1 VDD sg13_hv_pmos w=0.3u l=4u ; idle line to VDD
-XMMU2 MU1 PD VDD VDD sg13_hv_pmos w=0.3u l=4u ; released in power-down
-XMMZ GM PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; line to VSS in power-down
+XMMU1 GM SELM VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
 XWGM GM VSS cparasitic c=50f
 
 * x1 segment control, as x100
@@ -137,8 +130,6 @@ XMLTN GLS CONL IN VSS sg13_hv_nmos w=1u l=2u ; line to IN
 XMLTP GLS CONLB IN VDD sg13_hv_pmos w=1u l=2u ; line to IN
 XMLBN GLS FRL BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
 XMLBP GLS FRLB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
-XMLU1 GLS SELL LU1 VDD sg13_hv_pmos w=0.3u l=4u ; idle line to VDD
-XMLU2 LU1 PD VDD VDD sg13_hv_pmos w=0.3u l=4u ; released in power-down
-XMLZ GLS PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; line to VSS in power-down
+XMLU1 GLS SELL VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
 XWGL GLS VSS cparasitic c=20f
 .ends cav_out

@@ -1,22 +1,28 @@
-* Repro: GS2 toggled between high and low gain, state before the stall
+* Mode-change stress: GS from a seeded pseudo-random sequence at 1 nA of light
 .include spice/cav_core.spice
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
-.include bench/cav_nodeset.spice
 
-VDD vdd 0 {vdd}
+* VGS2, VGS1 and the stop time stress_stop, from cavlume/stress.py. The supply ramps up in
+* power-down, the IP wakes into high gain at 1 ms and settles to the reference level, then
+* the drawn changes follow and the last one holds high gain for 10 ms.
+.include bench/stress_sequence.spice
+
+VDD vdd 0 PWL(0 0 10u {vdd})
 VLIGHT light 0 1.0
-VGS2 gs2 0 PULSE(0 {vdd} 100u 100n 100n 50u 100.2u)
-VGS1 gs1 0 {vdd}
 XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p
 
+* No tight-gmin rerun: every figure compares the output with its own level earlier in
+* the run, or reads the logic, so leakage moves none of them.
 .control
 set num_threads=1
-optran 1 1 1 0 10u 0
-save all
-tran 1u 5m 0.799m 10u
-echo "after the stall"
-print length(time)
-write diag.raw
+save v(iout) v(xfix.gs2) v(xfix.gs1) v(xfix.xtop.pd) v(vdd)
+tran 1u $&stress_stop 0 10u uic
+let iout = v(iout) / 100k
+let gs2 = v(xfix.gs2)
+let gs1 = v(xfix.gs1)
+let pd = v(xfix.xtop.pd)
+let vdd = v(vdd)
+wrdata stress_tran.txt iout gs2 gs1 pd vdd
 .endc
 .end

@@ -4,11 +4,13 @@ Run as `python3 -m cavlume.post BENCH`; the folder is $SIGNOFF_DIR, or the curre
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from cavlume import stress as sequence
 from cavlume.measure import (GAIN, gain_error_pct, input_offset_pa, input_referred_error_pa,
                              linearity_pct_fs, low_frequency_gain, phase_margin, settle_time,
                              tian_loop_gain, worst_signed)
@@ -47,6 +49,14 @@ POWER = {"off_dark": (1.5e-3, 2e-3), "off_light": (3.5e-3, 4e-3), "dark": (14e-3
 
 # Windows of bench/supply.sp, in seconds; both steps come at 2 ms.
 SUPPLY = {"before": (1.5e-3, 2e-3), "after": (2e-3, 8e-3), "settled": (7e-3, 8e-3)}
+
+# bench/stress.sp: PD may rise no sooner than this after a 00 begins (the shortest entry
+# window is 8.5 us, at fast_hot), and must be low again this long after the 00 ends.
+STRESS_PD_DELAY = 5e-6
+STRESS_PD_RELEASE = 2e-6
+# the end level is the mean over this span, the last of the run
+STRESS_END_SPAN = 0.2e-3
+STRESS_SEQUENCE = Path(__file__).resolve().parent.parent / "bench" / "stress_sequence.spice"
 
 LOOPS = ["cathode_light", "cathode_dark", "eq_a", "eq_b", "eq_c", "level_shift"]
 LOOP_CASES = ["least", "greatest"]
@@ -289,8 +299,120 @@ def supply(folder):
             "gmin_shift_pct": abs(tight - shift)}
 
 
+_STOP = re.compile(r"^\.csparam\s+stress_stop\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def stress_stop(path=STRESS_SEQUENCE):
+    """Stop time of the stress bench, from the .csparam line of its sequence file, in s."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    stops = [match.group(1) for match in map(_STOP.match, path.read_text().splitlines()) if match]
+    if len(stops) != 1:
+        raise ValueError(f"{path}: expected one '.csparam stress_stop = ...' line, found {len(stops)}")
+    try:
+        stop = float(stops[0])
+    except ValueError:
+        raise ValueError(f"{path}: stress_stop {stops[0]!r} is not a number") from None
+    if not np.isfinite(stop) or stop <= 0:
+        raise ValueError(f"{path}: stress_stop {stop} is not a positive time")
+    return stop
+
+
+def end_reached(t, stop):
+    """1 when the record reaches the stop time (to within 1 ns), else 0."""
+    return 1.0 if float(np.max(t)) >= stop - 1e-9 else 0.0
+
+
+def code_intervals(t, gs2, gs1, vdd):
+    """GS codes as (start, stop, code), read from the pins against half the supply.
+
+    A code starts at the first point that shows it; the last one stops at the record's end.
+    """
+    t = np.asarray(t, float)
+    high2 = np.asarray(gs2) > 0.5 * np.asarray(vdd)
+    high1 = np.asarray(gs1) > 0.5 * np.asarray(vdd)
+    codes = 2 * high2.astype(int) + high1.astype(int)
+    starts = np.concatenate(([0], np.nonzero(np.diff(codes))[0] + 1))
+    stops = np.concatenate((t[starts[1:]], [t[-1]]))
+    return [(float(t[k]), float(stop), f"{codes[k] >> 1}{codes[k] & 1}") for k, stop in zip(starts, stops)]
+
+
+def pd_windows(intervals, t0):
+    """Spans in which PD may be high: each 00 from STRESS_PD_DELAY after it begins (from the
+    record's start for a 00 that opens the record) to STRESS_PD_RELEASE after it ends."""
+    windows = []
+    for start, stop, code in intervals:
+        if code != "00":
+            continue
+        opens = t0 if start <= t0 else start + STRESS_PD_DELAY
+        closes = stop + STRESS_PD_RELEASE
+        if closes > opens:
+            windows.append((opens, closes))
+    return windows
+
+
+def pd_stray(t, pd, windows):
+    """Highest PD outside every window, in V, and the time of it."""
+    t = np.asarray(t, float)
+    pd = np.asarray(pd, float)
+    outside = np.ones(t.shape, bool)
+    for opens, closes in windows:
+        outside &= ~((t >= opens) & (t <= closes))
+    if not np.any(outside):
+        raise ValueError("no point of the record lies outside the windows after 00")
+    k = np.argmax(np.where(outside, pd, -np.inf))
+    return float(pd[k]), float(t[k])
+
+
+def rising_count(y, threshold):
+    """Rising crossings of y through threshold (an array or a number)."""
+    above = np.asarray(y) > threshold
+    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
+def _stress_figures(data, stop):
+    t, iout = data["x"], data["iout"]
+    reached = end_reached(t, stop)
+    if not reached:
+        print(f"note: the transient stopped at {1e3 * t[-1]:.6g} ms of {1e3 * stop:.6g} ms, so no other "
+              f"figure is read")
+        return {"end_reached": reached}
+
+    intervals = code_intervals(t, data["gs2"], data["gs1"], data["vdd"])
+    if intervals[-1][2] == "00":
+        raise ValueError("the run ends in power-down, not in a gain mode")
+    stray, stray_t = pd_stray(t, data["pd"], pd_windows(intervals, t[0]))
+    if stray > 0.5 * float(np.interp(stray_t, t, data["vdd"])):
+        print(f"note: PD high at {1e3 * stray_t:.6g} ms, outside the windows after 00")
+    last = intervals[-1][0]
+    reference = window_mean(t, iout, *sequence.reference_window())
+    if reference <= 0:
+        raise ValueError(f"reference output {reference:g} A is not positive")
+    end = window_mean(t, iout, t[-1] - STRESS_END_SPAN, t[-1])
+    figures = {
+        "end_reached": reached,
+        "pd_stray_max_v": stray,
+        "power_downs": float(rising_count(data["pd"], 0.5 * data["vdd"])),
+        "changes": float(len(intervals) - 1),
+        "reference_ua": 1e6 * reference,
+        "end_error_pct": 100.0 * (end - reference) / reference,
+    }
+    span_t, span_i = window(t, iout, last - 0.1e-3, t[-1])
+    try:
+        figures["settle_ms"] = 1e3 * settle_time(span_t, span_i, last, final=reference)
+    except ValueError as error:
+        print(f"note: no time to 1 % after the last change: {error}")
+    return figures
+
+
+def stress(folder, sequence_file=STRESS_SEQUENCE):
+    data = read_wrdata(folder / "stress_tran.txt", ["iout", "gs2", "gs1", "pd", "vdd"])
+    return _stress_figures(data, stress_stop(sequence_file))
+
+
 BENCHES = {"dark": dark, "system": system, "transfer": transfer, "step": step, "loops": loops,
-           "power": power, "supply": supply}
+           "power": power, "supply": supply, "stress": stress}
 
 
 def main(argv):

@@ -1,8 +1,8 @@
 """GS sequence of the mode-change stress bench.
 
 Run as `python3 -m cavlume.stress [OUT]`; it writes bench/stress_sequence.spice unless told
-otherwise. The sequence is drawn from a fixed seed, so the committed file only changes when
-the rules below do, and a pytest case fails while it is stale.
+otherwise and prints a summary of the draw. The sequence is drawn from a fixed seed, so the
+committed file only changes when the rules below do, and a pytest case fails while it is stale.
 """
 
 import sys
@@ -17,11 +17,22 @@ OUT = ROOT / "bench" / "stress_sequence.spice"
 SEED = 1729
 CHANGES = 20
 
-# the bench starts from the operating point in high gain and ends in it
-START_CODE = "01"
-FINAL_CODE = "01"
 CODES = ("00", "01", "10", "11")
 MODES = {"00": "off", "01": "high", "10": "medium", "11": "low"}
+
+# Prelude: the supply ramps up in power-down, the IP wakes into the final code and settles,
+# and the output there is the reference that the end of the run is compared with.
+START_CODE = "00"
+FINAL_CODE = "01"
+WAKE = 1e-3
+REFERENCE_HOLD = 12e-3
+REFERENCE_SPAN = 0.5e-3
+
+# Then GS2 toggles between high and low gain every 50 us, the case that once stopped the
+# transient at typical, before the drawn part begins.
+BURST_CODE = "11"
+BURST_PAIRS = 10
+BURST_HOLD = 50e-6
 
 # holds are log-uniform over this span, skews uniform over +/- SKEW_MAX
 HOLD_MIN = 10e-6
@@ -75,9 +86,9 @@ def _log_uniform(rng, low, high):
 
 
 def _codes(rng):
-    """Codes of one candidate: a random walk ending in FINAL_CODE, with a brief 00 inserted
-    between two gain codes; returns the codes and the index of the brief 00, or None."""
-    codes, code = [], START_CODE
+    """Codes of the drawn part: a random walk from the final code back to it, with a brief 00
+    inserted between two gain codes; returns the codes and the index of the brief 00, or None."""
+    codes, code = [], FINAL_CODE
     for _ in range(CHANGES - 2):
         code = [c for c in CODES if c != code][rng.integers(len(CODES) - 1)]
         codes.append(code)
@@ -92,9 +103,21 @@ def _codes(rng):
     return codes, brief
 
 
+def prelude():
+    """Fixed changes ahead of the drawn part: the wake-up into the final code and the burst."""
+    changes = [Change(WAKE, FINAL_CODE, 0.0, REFERENCE_HOLD)]
+    time = WAKE + REFERENCE_HOLD
+    for _ in range(BURST_PAIRS):
+        for code in (BURST_CODE, FINAL_CODE):
+            changes.append(Change(time, code, 0.0, BURST_HOLD))
+            time += BURST_HOLD
+    return changes
+
+
 def _changes(rng, codes, brief):
-    changes, previous = [], START_CODE
-    time = _log_uniform(rng, HOLD_MIN, HOLD_MAX)
+    changes = prelude()
+    previous = FINAL_CODE
+    time = changes[-1].settled() + changes[-1].hold
     for index, code in enumerate(codes):
         if index == len(codes) - 1:
             hold = FINAL_HOLD
@@ -132,7 +155,10 @@ def covers(changes, start=START_CODE):
 
 
 def draw_sequence(seed=SEED):
-    """Changes of the first draw from `seed` that covers every case, and the draw's number."""
+    """Changes of the first draw from `seed` that covers every case, and the draw's number.
+
+    The prelude's changes come first; the drawn part follows.
+    """
     rng = np.random.default_rng(seed)
     for attempt in range(1, ATTEMPTS + 1):
         drawn = _codes(rng)
@@ -147,6 +173,12 @@ def draw_sequence(seed=SEED):
 def stop_time(changes):
     last = changes[-1]
     return float(np.ceil((last.settled() + last.hold) / STOP_GRID - 1e-9) * STOP_GRID)
+
+
+def reference_window():
+    """Span of the settled output after the wake-up, ending 0.1 ms before the burst."""
+    end = WAKE + REFERENCE_HOLD - 0.1e-3
+    return end - REFERENCE_SPAN, end
 
 
 def pwl_points(changes, start=START_CODE):
@@ -167,6 +199,49 @@ def pwl_points(changes, start=START_CODE):
     return points[0], points[1]
 
 
+def summary(changes):
+    """Holds, skews and code counts of the drawn part (the prelude and the final hold left out)."""
+    skip = len(prelude())
+    drawn = changes[skip:]
+    holds = [c.hold for c in drawn[:-1]]
+    previous = [changes[skip - 1].code] + [c.code for c in drawn[:-1]]
+    two_bit = [c.skew for p, c in zip(previous, drawn) if _two_bit(p, c.code)]
+    counts = {code: sum(c.code == code for c in drawn) for code in CODES}
+    gain_holds = [c.hold for c in drawn[:-1] if c.code != "00"]
+    off_holds = [c.hold for c in drawn[:-1] if c.code == "00"]
+    return {
+        "changes": len(drawn),
+        "hold_min": min(holds),
+        "hold_max": max(holds),
+        "gain_hold_min": min(gain_holds),
+        "off_holds": sorted(off_holds),
+        "two_bit": len(two_bit),
+        "together": sum(s == 0 for s in two_bit),
+        "gs2_first": sum(s > 0 for s in two_bit),
+        "gs1_first": sum(s < 0 for s in two_bit),
+        "skew_max": max(abs(s) for s in two_bit),
+        "counts": counts,
+    }
+
+
+def summary_lines(changes):
+    s = summary(changes)
+    us = 1e6
+    counts = ", ".join(f"{code} {MODES[code]} {n}" for code, n in s["counts"].items())
+    offs = ", ".join(f"{hold * us:.1f}" for hold in s["off_holds"])
+    return [
+        f"prelude: wake into {FINAL_CODE} at {WAKE * 1e3:g} ms, held {REFERENCE_HOLD * 1e3:g} ms, then "
+        f"{2 * BURST_PAIRS} changes between {BURST_CODE} and {FINAL_CODE} every {BURST_HOLD * 1e6:g} us",
+        f"drawn changes: {s['changes']}",
+        f"holds: {s['hold_min'] * us:.1f} to {s['hold_max'] * us:.1f} us "
+        f"(gain codes from {s['gain_hold_min'] * us:.1f} us), final hold {FINAL_HOLD * 1e3:g} ms",
+        f"00 holds: {offs} us",
+        f"two-bit changes: {s['two_bit']}, {s['together']} together, {s['gs2_first']} with GS2 first, "
+        f"{s['gs1_first']} with GS1 first, largest skew {s['skew_max'] * us:.3f} us",
+        f"codes entered: {counts}",
+    ]
+
+
 def _seconds(value):
     return f"{value * 1e6:.4f}u"
 
@@ -184,7 +259,7 @@ def render(seed=SEED):
     changes, attempt = draw_sequence(seed)
     gs2, gs1 = pwl_points(changes)
     out = [
-        "* GS sequence of bench/stress.sp",
+        "* GS sequence of the stress bench",
         f"* Generated by `python3 -m cavlume.stress` from seed {seed} (draw {attempt}); do not edit.",
         "* change, first edge (us), code, mode, skew of GS1 after GS2 (us), hold (us)",
     ]
@@ -204,10 +279,12 @@ def main(argv):
     target = Path(argv[1]) if len(argv) > 1 else OUT
     try:
         text = render()
+        changes, _ = draw_sequence()
     except ValueError as error:
         print(f"cavlume.stress: {error}", file=sys.stderr)
         return 1
     target.write_text(text)
+    print("\n".join(summary_lines(changes)))
     return 0
 
 

@@ -1,0 +1,3 @@
+* two stop times
+.csparam stress_stop = 0.02
+.csparam stress_stop = 0.03

@@ -385,4 +385,37 @@ XMZJ VCP PDB VDD VDD sg13_hv_pmos w=0.3u l=2u ; VCP to VDD
 * waiting for the mirror drains to rise and the equalisers to come down from VDD.
 XMZK GA PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; GA to VSS, long so that off it leaks fA onto eq A's output
 XMZL GB PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; GB to VSS
+
+* Logic wire loads
+* Each logic net carries a few fF of local wiring. Left at device capacitance alone, the
+* decode nets let ngspice's Newton step fail at the fast Schmitt edges ("timestep too
+* small" at HN when the entry delay ends, and at the GS inputs with trapezoidal
+* integration), which no routed net would show.
+XWGS2B GS2B VSS cparasitic c=5f
+XWGS1B GS1B VSS cparasitic c=5f
+XWANY ANY VSS cparasitic c=5f
+XWHN HN VSS cparasitic c=5f
+XWHNS HNS VSS cparasitic c=5f
+XWHNR HNR VSS cparasitic c=5f
+XWMN MN VSS cparasitic c=5f
+XWMNS MNS VSS cparasitic c=5f
+XWMNR MNR VSS cparasitic c=5f
+XWLN LN VSS cparasitic c=5f
+XWLNS LNS VSS cparasitic c=5f
+XWLNR LNR VSS cparasitic c=5f
+XWPDS PDS VSS cparasitic c=5f
+XWSP1 SP1 VSS cparasitic c=5f
+XWSN1 SN1 VSS cparasitic c=5f
+XWTQB TQB VSS cparasitic c=5f
+XWTP1 TP1 VSS cparasitic c=5f
+XWTN1 TN1 VSS cparasitic c=5f
+XWEQB EQB VSS cparasitic c=5f
+XWEP1 EP1 VSS cparasitic c=5f
+XWEN1 EN1 VSS cparasitic c=5f
+XWENTRY ENTRY VSS cparasitic c=5f
+XWHOLD HOLD VSS cparasitic c=5f
+XWHOLDB HOLDB VSS cparasitic c=5f
+XWHWS HWS VSS cparasitic c=5f
+XWBSTB BSTB VSS cparasitic c=5f
+XWBST BST VSS cparasitic c=5f
 .ends cav_bias

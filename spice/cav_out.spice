@@ -9,6 +9,10 @@ XMRD VDDA HG VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; 0.3 V at 50 nA (fast_hot),
 XMRS HG PD VDDA VDD sg13_hv_pmos w=2u l=0.5u ; closes the diode while awake
 XMRU HG PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ; opens the header in power-down
 XMRZ VDDA PD VSS VSS sg13_hv_nmos w=1u l=1u ; rail to VSS in power-down
+* The wells of the array sit on VDDA, about 0.1 mm2 of NWell over the substrate. The kit
+* models no NWell junction, so its capacitance is entered here: without it the rail domain
+* floats on wire loads alone, and each select edge moved it by 0.2 V and IOUT below zero.
+XWVDDA VDDA VSS cparasitic c=7p ; NWell to substrate, about 0.07 fF/um2
 
 * Cascode bias from the rail, also the standing current of the header
 XMB1 VCA VCA VDDA VDDA sg13_hv_pmos w=0.3u l=10u ; W/L 0.03 at 50 nA, 0.88 V (fast_hot) to 1.02 V (slow_cold) under the rail
@@ -46,20 +50,25 @@ XMKC IBKA PD VSS VSS sg13_hv_nmos w=1u l=0.5u ; power-down clamp
 * Entry buffer
 * After a segment is selected its gate line is driven to the level of IN by this
 * follower for about 0.3 ms before the line joins IN, so the array input shares no
-* charge with a line parked at VDD. The buffer runs whenever the IP is awake: switching
-* its 1 uA tail at each mode change stepped the rail and kicked SH through the shared
-* cascode, a spike of up to 2.3 uA into IOUT. Its input device is 15 % wider than the
-* fed-back one, so the line settles a few mV above IN and the entering segment
-* approaches its current from below.
-XMUS BT PDB BT1 VSS sg13_hv_nmos w=1u l=2u ; tail switch, long so that off it leaks nothing
+* charge with a line parked at VDD. EN is high only while a segment is in its window;
+* otherwise its tail is open and both internal nodes sit at the rail, so it draws nothing.
+* Its input device is 15 % wider than the fed-back one, so the line settles a few mV
+* above IN and the entering segment approaches its current from below.
+XMEA EN FRHB ENS1 VSS sg13_hv_nmos w=1u l=0.5u ; NAND of the three window complements
+XMEB ENS1 FRMB ENS2 VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
+XMEC ENS2 FRLB VSS VSS sg13_hv_nmos w=1u l=0.5u ; NAND, series chain
+XMED EN FRHB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMEE EN FRMB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMEF EN FRLB VDD VDD sg13_hv_pmos w=1u l=0.5u ; NAND, parallel pull-up
+XMUS BT EN BT1 VSS sg13_hv_nmos w=1u l=2u ; tail switch, long so that off it leaks nothing
 XMUT1 BT1 IBKA BT2 VSS sg13_hv_nmos w=200u l=1u ng=10 ; tail, about 1 uA from the IBKA line
 XMUT2 BT2 IBKA VSS VSS sg13_hv_nmos w=200u l=1u ng=10 ; lower half of the tail
 XMUA BD IN BT VSS sg13_hv_nmos w=23u l=4u ng=2 ; input pair, NMOS for IN up to VDD - 0.4 V, 92 um2 for 0.7 mV sigma
 XMUB BO BO BT VSS sg13_hv_nmos w=20u l=4u ng=2 ; input pair, output fed back, 15 % narrower
 XMUC BD BD VDDA VDDA sg13_hv_pmos w=8u l=4u ; mirror load
 XMUD BO BD VDDA VDDA sg13_hv_pmos w=8u l=4u ; mirror load, output
-XMUE BD PDB VDDA VDDA sg13_hv_pmos w=1u l=2u ; mirror off in power-down
-XMUF BO PDB VDDA VDDA sg13_hv_pmos w=1u l=2u ; parks the output at the rail in power-down
+XMUE BD EN VDDA VDDA sg13_hv_pmos w=1u l=2u ; mirror off outside the window
+XMUF BO EN VDDA VDDA sg13_hv_pmos w=1u l=2u ; parks the output at the rail
 XWBO BO VSS cparasitic c=30f
 
 * x100 segment control
@@ -132,4 +141,21 @@ XMLBN GLS FRL BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
 XMLBP GLS FRLB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
 XMLU1 GLS SELL VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
 XWGL GLS VSS cparasitic c=20f
+
+* Logic wire loads
+XWCONH CONH VSS cparasitic c=5f
+XWCONHB CONHB VSS cparasitic c=5f
+XWFRH FRH VSS cparasitic c=5f
+XWFRHB FRHB VSS cparasitic c=5f
+XWHNP HNP VSS cparasitic c=5f
+XWCONM CONM VSS cparasitic c=5f
+XWCONMB CONMB VSS cparasitic c=5f
+XWFRM FRM VSS cparasitic c=5f
+XWFRMB FRMB VSS cparasitic c=5f
+XWMNP MNP VSS cparasitic c=5f
+XWCONL CONL VSS cparasitic c=5f
+XWCONLB CONLB VSS cparasitic c=5f
+XWFRL FRL VSS cparasitic c=5f
+XWFRLB FRLB VSS cparasitic c=5f
+XWLNP LNP VSS cparasitic c=5f
 .ends cav_out

@@ -39,4 +39,6 @@ XWSELL SELL VSS cparasitic c=20f
 XWSELHB SELHB VSS cparasitic c=20f
 XWSELMB SELMB VSS cparasitic c=20f
 XWSELLB SELLB VSS cparasitic c=20f
+XWGS2 GS2 VSS cparasitic c=20f
+XWGS1 GS1 VSS cparasitic c=20f
 .ends cav_top

@@ -42,10 +42,15 @@ ZERO_SKEW_SHARE = 0.25
 
 # One 00 is shorter than the power-down entry window (8.5 us at fast_hot, the shortest),
 # and one lasts long enough to power down, with a second gain code entered before the
-# 1 ms wake hold ends.
+# 1 ms wake hold ends, well inside the entry delay of about 3.5 ms.
 BRIEF_HOLD = (2e-6, 4e-6)
 POWER_DOWN_HOLD = 100e-6
 WAKE_WINDOW = 0.9e-3
+
+# One gain code, entered with the IP awake, is left again before the array's entry window
+# of about 0.3 ms is over. Awake means this long after the last power-down ended.
+ENTRY_WINDOW = 0.3e-3
+AWAKE_AFTER = 6e-3
 
 FINAL_HOLD = 10e-3
 EDGE = 100e-9
@@ -135,6 +140,21 @@ def _changes(rng, codes, brief):
     return changes
 
 
+def _short_while_awake(changes, start):
+    """True when a gain code entered awake gives way to another before the entry window ends."""
+    woke = 0.0 if start != "00" else None
+    for k, change in enumerate(changes[:-1]):
+        if change.code == "00":
+            woke = None if change.hold >= BRIEF_HOLD[1] else woke
+            continue
+        if woke is None:
+            woke = change.time
+        awake = change.time - woke >= AWAKE_AFTER
+        if awake and change.hold < ENTRY_WINDOW and changes[k + 1].code != "00":
+            return True
+    return False
+
+
 def covers(changes, start=START_CODE):
     """Which of the required cases a sequence holds, by name."""
     previous = [start] + [change.code for change in changes[:-1]]
@@ -143,9 +163,12 @@ def covers(changes, start=START_CODE):
         changes[k - 1].code == "00" and changes[k - 1].hold >= POWER_DOWN_HOLD
         and changes[k].code != "00" and changes[k].hold < WAKE_WINDOW and changes[k + 1].code != "00"
         for k in range(1, len(changes) - 1))
+    holds = [c.hold for c in changes[:-1] if not BRIEF_HOLD[0] <= c.hold <= BRIEF_HOLD[1]]
     return {
         "every_code": {start, *(c.code for c in changes)} == set(CODES),
+        "hold_span": bool(holds) and min(holds) <= 2 * HOLD_MIN and max(holds) >= HOLD_MAX / 2,
         "brief_00": any(c.code == "00" and c.hold <= BRIEF_HOLD[1] for c in changes),
+        "short_while_awake": _short_while_awake(changes, start),
         "zero_skew": any(c.skew == 0 for c in two_bit),
         "gs1_first": any(c.skew < 0 for c in two_bit),
         "gs2_first": any(c.skew > 0 for c in two_bit),
@@ -273,6 +296,20 @@ def render(seed=SEED):
     out += _pwl_line("VGS1", "gs1", gs1)
     out.append(f".csparam stress_stop = {stop_time(changes):.6g}")
     return "\n".join(out) + "\n"
+
+
+def check_file(path=OUT, seed=SEED):
+    """Fails unless the file at `path` is exactly what the generator writes now."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    text, expected = path.read_text(), render(seed)
+    if text != expected:
+        lines = text.splitlines()
+        first = next((k for k, line in enumerate(expected.splitlines())
+                      if k >= len(lines) or lines[k] != line), len(expected.splitlines()))
+        raise ValueError(f"{path}: differs from the generator's output from line {first + 1}; "
+                         f"run `python3 -m cavlume.stress`")
 
 
 def main(argv):

@@ -16,8 +16,32 @@ REFERENCE = 1e-6
 # sequence
 
 def test_committed_sequence_is_current():
-    assert stress.OUT.read_text() == stress.render(), \
-        "bench/stress_sequence.spice is stale: run `python3 -m cavlume.stress`"
+    stress.check_file()
+
+
+def test_stale_sequence_file_fails(tmp_path):
+    stale = tmp_path / "stress_sequence.spice"
+    stale.write_text(stress.render(seed=stress.SEED + 1))
+    with pytest.raises(ValueError):
+        stress.check_file(stale)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:len(text) // 2],                                   # cut short
+    lambda text: text.replace("{vdd}", "3.3", 1),                         # one level edited
+    lambda text: text.replace(".csparam stress_stop", "* stress_stop"),  # stop line lost
+    lambda text: text + "VGS2 gs2 0 0\n",                                # a line added
+])
+def test_garbled_sequence_file_fails(tmp_path, garble):
+    garbled = tmp_path / "stress_sequence.spice"
+    garbled.write_text(garble(stress.render()))
+    with pytest.raises(ValueError):
+        stress.check_file(garbled)
+
+
+def test_missing_sequence_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        stress.check_file(tmp_path / "stress_sequence.spice")
 
 
 def test_draw_covers_every_case():
@@ -27,6 +51,52 @@ def test_draw_covers_every_case():
     assert all(stress.HOLD_MIN <= c.hold <= stress.HOLD_MAX for c in drawn[:-1]
                if not stress.BRIEF_HOLD[0] <= c.hold <= stress.BRIEF_HOLD[1])
     assert changes[-1].code == stress.FINAL_CODE and changes[-1].hold == stress.FINAL_HOLD
+
+
+def _sequence(codes_and_holds, start_time=1e-3):
+    changes, time = [], start_time
+    for code, hold in codes_and_holds:
+        changes.append(stress.Change(time, code, 0.0, hold))
+        time += hold
+    return changes
+
+
+AWAKE_SHORT = [("01", 8e-3), ("11", 0.2e-3), ("01", 10e-3)]
+
+
+def test_short_code_while_awake():
+    assert stress.covers(_sequence(AWAKE_SHORT))["short_while_awake"]
+
+
+@pytest.mark.parametrize("codes_and_holds", [
+    [("01", 8e-3), ("11", 0.4e-3), ("01", 10e-3)],                 # held past the entry window
+    [("01", 4e-3), ("11", 0.2e-3), ("01", 10e-3)],                 # still waking
+    [("01", 8e-3), ("00", 50e-6), ("11", 0.2e-3), ("01", 10e-3)],  # woken again by the 00
+    [("01", 8e-3), ("11", 0.2e-3), ("00", 10e-3)],                 # left for power-down
+])
+def test_short_code_not_while_awake(codes_and_holds):
+    assert not stress.covers(_sequence(codes_and_holds))["short_while_awake"]
+
+
+def test_brief_00_keeps_the_ip_awake():
+    codes = [("01", 8e-3), ("00", 3e-6), ("11", 0.2e-3), ("01", 10e-3)]
+    assert stress.covers(_sequence(codes))["short_while_awake"]
+
+
+@pytest.mark.parametrize("holds, spans", [
+    ((15e-6, 800e-6), True), ((30e-6, 800e-6), False), ((15e-6, 400e-6), False)])
+def test_hold_span(holds, spans):
+    codes = [("01", holds[0]), ("11", holds[1]), ("01", 10e-3)]
+    assert stress.covers(_sequence(codes))["hold_span"] == spans
+
+
+def test_wake_change_needs_a_power_down_and_an_early_change():
+    woken = [("01", 5e-3), ("00", 200e-6), ("11", 0.5e-3), ("01", 10e-3)]
+    assert stress.covers(_sequence(woken))["wake_change"]
+    late = [("01", 5e-3), ("00", 200e-6), ("11", 1.5e-3), ("01", 10e-3)]
+    assert not stress.covers(_sequence(late))["wake_change"]
+    brief = [("01", 5e-3), ("00", 3e-6), ("11", 0.5e-3), ("01", 10e-3)]
+    assert not stress.covers(_sequence(brief))["wake_change"]
 
 
 def test_draw_repeats_and_depends_on_seed():

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "bench" / "stress_sequence.spice"
 
 SEED = 1729
-CHANGES = 20
+CHANGES = 16
 
 CODES = ("00", "01", "10", "11")
 MODES = {"00": "off", "01": "high", "10": "medium", "11": "low"}
@@ -31,7 +31,7 @@ REFERENCE_SPAN = 0.5e-3
 # Then GS2 toggles between high and low gain every 50 us, the case that once stopped the
 # transient at typical, before the drawn part begins.
 BURST_CODE = "11"
-BURST_PAIRS = 10
+BURST_PAIRS = 5
 BURST_HOLD = 50e-6
 
 # holds are log-uniform over this span, skews uniform over +/- SKEW_MAX

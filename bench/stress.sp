@@ -4,8 +4,9 @@
 .include bench/cav_sources.spice
 
 * VGS2, VGS1 and the stop time stress_stop, from cavlume/stress.py. The supply ramps up in
-* power-down, the IP wakes into high gain at 1 ms and settles to the reference level, then
-* the drawn changes follow and the last one holds high gain for 10 ms.
+* power-down, the IP wakes into high gain at 1 ms and settles to the reference level, GS2
+* toggles between high and low gain every 50 us, then the drawn changes follow and the last
+* one holds high gain for 10 ms.
 .include bench/stress_sequence.spice
 
 VDD vdd 0 PWL(0 0 10u {vdd})

@@ -12,10 +12,11 @@ KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# whole circuit at typical, and the main plot
+# whole circuit at typical (wake-up, mode changes, dark to light), and the main plot
+SIM_BENCHES := wake system relight
 sim: tools layout model
-	$(SIGNOFF) sim signoff/cavlume.toml system --corner typical --samples 0
-	$(PYTHON) -m cavlume.plot build/signoff/cavlume.sim.system/spec/system doc/img/system_typical.png
+	$(SIGNOFF) sim signoff/cavlume.toml $(SIM_BENCHES) --corner typical --samples 0 -j 3 --out build/sim
+	$(PYTHON) -m cavlume.plot build/sim doc/img/system_typical.png
 
 test: pytest rules signoff
 
@@ -84,7 +85,7 @@ build/crossings/%.log: tools layout model
 
 # datasheet plots into doc/img/ from each bench at typical (make -j2 datasheet); the dark bench
 # runs the 30 mismatch samples of row dark_residual, one at a time
-DATASHEET_BENCHES := transfer step system dark
+DATASHEET_BENCHES := transfer step wake dark
 datasheet: $(DATASHEET_BENCHES:%=build/datasheet/%.log)
 	$(PYTHON) -m cavlume.sheet --out doc/img $(DATASHEET_BENCHES:%=build/datasheet/%)
 

@@ -186,6 +186,104 @@ def settle_time(t, y, t_step, tol=0.01, final=None):
     return float(t_enter - t_step)
 
 
+# records over windows
+
+def window(t, y, start, stop):
+    """Points of y with start <= t <= stop; fails when the record does not cover the window."""
+    t, y = _time_record(t, y)
+    if t[0] > start or t[-1] < stop:
+        raise ValueError(f"record {t[0]:g}..{t[-1]:g} s does not cover {start:g}..{stop:g} s")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 points between {start:g} and {stop:g} s")
+    return t[inside], y[inside]
+
+
+def window_mean(t, y, start, stop):
+    """Time average of y between start and stop."""
+    t, y = window(t, y, start, stop)
+    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
+
+
+# glitches after an edge
+
+# The level an edge settles to is the mean over LEVEL_SPAN ending LEVEL_GUARD before the next event.
+LEVEL_SPAN = 0.5e-3
+LEVEL_GUARD = 0.1e-3
+
+
+def settled_level(t, y, event, span=LEVEL_SPAN):
+    """Mean of y over `span` ending LEVEL_GUARD before `event`."""
+    return window_mean(t, y, event - LEVEL_GUARD - span, event - LEVEL_GUARD)
+
+
+def area_above(t, y, level):
+    """Integral of max(0, y - level) over the record, exact for y linear between points."""
+    t, y = _time_record(t, y)
+    level = _scalar(level, "level")
+    first, second = y[:-1] - level, y[1:] - level
+    step = np.diff(t)
+    area = np.where((first >= 0) & (second >= 0), 0.5 * (first + second) * step, 0.0)
+
+    # segments that cross the level keep their triangle above it
+    falling = (first > 0) & (second < 0)
+    rising = (first < 0) & (second > 0)
+    area[falling] = 0.5 * first[falling] ** 2 / (first[falling] - second[falling]) * step[falling]
+    area[rising] = 0.5 * second[rising] ** 2 / (second[rising] - first[rising]) * step[rising]
+    return float(np.sum(area))
+
+
+def _edge_span(t, y, edge, following, span):
+    t, y = _time_record(t, y)
+    edge = _scalar(edge, "edge")
+    following = _scalar(following, "following")
+    if following - LEVEL_GUARD - span <= edge:
+        raise ValueError(f"the level before {following:g} s is read before the edge at {edge:g} s")
+    return t, y, edge, following
+
+
+def edge_glitch(t, y, edge, following, span=LEVEL_SPAN):
+    """Largest excursion of y after an edge beyond the levels before and after it.
+
+    The levels are settled_level before the edge and before the following event; the
+    excursion is taken from the edge to the end of the second span.
+    """
+    t, y, edge, following = _edge_span(t, y, edge, following, span)
+    before = settled_level(t, y, edge, span)
+    after = settled_level(t, y, following, span)
+    _, inside = window(t, y, edge, following - LEVEL_GUARD)
+    over = float(np.max(inside)) - max(before, after)
+    under = min(before, after) - float(np.min(inside))
+    return max(over, under, 0.0)
+
+
+def glitch(t, y, edge, following, span=LEVEL_SPAN):
+    """Peak and lowest y from an edge to the following event, and the area of y above its final level there.
+
+    Returns (peak, low, area); the final level is settled_level before the following
+    event, and the area is in units of y times seconds (charge, for a current).
+    """
+    t, y, edge, following = _edge_span(t, y, edge, following, span)
+    final = settled_level(t, y, following, span)
+    span_t, span_y = window(t, y, edge, following)
+
+    # the span from exactly the edge to exactly the following event
+    ends = np.interp([edge, following], t, y)
+    span_t = np.concatenate([[edge], span_t, [following]])
+    span_y = np.concatenate([[ends[0]], span_y, [ends[1]]])
+    return float(np.max(span_y)), float(np.min(span_y)), area_above(span_t, span_y, final)
+
+
+def worst_glitch(glitches):
+    """Highest peak, lowest low and largest area over edges, each given as (peak, low, area)."""
+    if isinstance(glitches, Mapping):
+        glitches = list(glitches.values())
+    table = _array(glitches, "glitches")
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise ValueError(f"glitches must be (peak, low, area) per edge, got shape {table.shape}")
+    return float(np.max(table[:, 0])), float(np.min(table[:, 1])), float(np.max(table[:, 2]))
+
+
 # loop stability
 
 def tian_loop_gain(voltage_run_v, voltage_run_i, current_run_v, current_run_i):

@@ -9,35 +9,31 @@ from pathlib import Path
 
 import numpy as np
 
-from cavlume.measure import (GAIN, gain_error_pct, input_offset_pa, input_referred_error_pa,
-                             linearity_pct_fs, low_frequency_gain, phase_margin, settle_time,
-                             tian_loop_gain, worst_signed)
+from cavlume.measure import (GAIN, LEVEL_GUARD, edge_glitch, gain_error_pct, glitch, input_offset_pa,
+                             input_referred_error_pa, linearity_pct_fs, low_frequency_gain, phase_margin,
+                             settle_time, tian_loop_gain, window, window_mean, worst_glitch, worst_signed)
 from cavlume.waves import read_wrdata
 
 LIGHT_A = 1e-9
 DARK_A = 500e-12
 
-# Event times of bench/system.sp, in seconds. The deck's PWL sources use the same times.
+# Event times of bench/wake.sp, bench/system.sp and bench/relight.sp, in seconds. Each
+# deck's PWL sources use the same times.
+WAKE = {"wake": 1e-3, "high": (10.4e-3, 10.9e-3), "end": 11e-3}
 SYSTEM = {
-    "wake": 1e-3,
-    "starts": {"high": 1e-3, "medium": 11e-3, "high_again": 16e-3, "low": 21e-3, "high_last": 26e-3},
-    "modes": {"high": (10.4e-3, 10.9e-3), "medium": (15.4e-3, 15.9e-3), "low": (25.4e-3, 25.9e-3)},
-    "skew": (11e-3, 11.2e-3),
+    "starts": {"high": 0.0, "medium": 1e-3, "high_again": 6e-3, "low": 11e-3, "high_last": 16e-3},
+    "modes": {"high": (0.4e-3, 0.9e-3), "medium": (5.4e-3, 5.9e-3), "low": (15.4e-3, 15.9e-3)},
+    "skew": (1e-3, 1.2e-3),
     # each GS edge and the event after it
     "edges": {
-        "wake_high": (1e-3, 11e-3),
-        "high_medium": (11e-3, 16e-3),
-        "medium_high": (16e-3, 21e-3),
-        "high_low": (21e-3, 26e-3),
-        "low_high": (26e-3, 31e-3),
+        "high_medium": (1e-3, 6e-3),
+        "medium_high": (6e-3, 11e-3),
+        "high_low": (11e-3, 16e-3),
+        "low_high": (16e-3, 21e-3),
     },
-    "dark": 31e-3,
-    "light": 39e-3,
-    "end": 49e-3,
+    "end": 21e-3,
 }
-
-# Level before an edge and after it, averaged over this span ending 0.1 ms before the event.
-LEVEL_SPAN = 0.5e-3
+RELIGHT = {"dark": 1e-3, "light": 9e-3, "end": 19e-3}
 
 # Event times of bench/step.sp, in seconds.
 STEP = {"rise": (2e-3, 6e-3), "fall": (6e-3, 16e-3), "overload_release": (18e-3, 40e-3)}
@@ -54,24 +50,6 @@ TIGHT_LOOPS = ["eq_a", "level_shift"]
 
 # A loop with less gain than this at the start of its sweep counts as failed.
 MIN_LOOP_GAIN = 10.0
-
-
-def window(t, y, start, stop):
-    """Points of y with start <= t <= stop; fails when the record does not cover the window."""
-    t = np.asarray(t, float)
-    y = np.asarray(y)
-    if t.size == 0 or t[0] > start or t[-1] < stop:
-        raise ValueError(f"record {t[:1]}..{t[-1:]} s does not cover {start:g}..{stop:g} s")
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"fewer than 2 points between {start:g} and {stop:g} s")
-    return t[inside], y[inside]
-
-
-def window_mean(t, y, start, stop):
-    """Time average of y between start and stop."""
-    t, y = window(t, y, start, stop)
-    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
 
 
 def _single(data, name):
@@ -98,59 +76,89 @@ def _mode_errors(t, iout):
             for mode, (start, stop) in SYSTEM["modes"].items()}
 
 
-def edge_glitch(t, y, edge, following, span=LEVEL_SPAN):
-    """Largest excursion of y after an edge beyond the levels before and after it.
+def _cathode_min(data):
+    return float(min(np.min(data["kl"]), np.min(data["kd"])))
 
-    The levels are means over `span` ending 0.1 ms before the edge and before the
-    following event; the excursion is taken from the edge to the end of the second span.
+
+GLITCH_TABLE = "glitch_table.txt"
+
+
+def glitch_table(glitches):
+    """Text table of the peak, the lowest IOUT and the charge above the final level of each edge."""
+    lines = [f"{'edge':<14}{'peak (uA)':>12}{'lowest (uA)':>14}{'charge (pC)':>14}"]
+    for name, (peak, low, charge) in glitches.items():
+        lines.append(f"{name:<14}{1e6 * peak:>12.4f}{1e6 * low:>14.4f}{1e12 * charge:>14.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def _glitch_figures(folder, t, iout, edges):
+    """Excursion, peak, lowest IOUT and charge above the final level of each edge, and the worst of each.
+
+    The table of the edges goes to GLITCH_TABLE in folder and to stdout as well.
     """
-    before = window_mean(t, y, edge - 0.1e-3 - span, edge - 0.1e-3)
-    after = window_mean(t, y, following - 0.1e-3 - span, following - 0.1e-3)
-    _, inside = window(t, y, edge, following - 0.1e-3)
-    over = float(np.max(inside)) - max(before, after)
-    under = min(before, after) - float(np.min(inside))
-    return max(over, under, 0.0)
-
-
-def _edge_figures(t, iout):
-    figures = {}
-    for name, (edge, following) in SYSTEM["edges"].items():
-        span_t, span_i = window(t, iout, edge - 0.1e-3, following - 0.1e-3)
-        figures[f"mode_settle_{name}_ms"] = 1e3 * settle_time(span_t, span_i, edge)
+    figures, glitches = {}, {}
+    for name, (edge, following) in edges.items():
         figures[f"glitch_{name}_na"] = 1e9 * edge_glitch(t, iout, edge, following)
-    changes = [name for name in SYSTEM["edges"] if name != "wake_high"]
-    figures["mode_settle_max_ms"] = max(figures[f"mode_settle_{name}_ms"] for name in changes)
-    figures["glitch_max_na"] = max(figures[f"glitch_{name}_na"] for name in SYSTEM["edges"])
+        glitches[name] = glitch(t, iout, edge, following)
+        peak, low, charge = glitches[name]
+        figures[f"glitch_peak_{name}_ua"] = 1e6 * peak
+        figures[f"glitch_low_{name}_ua"] = 1e6 * low
+        figures[f"glitch_charge_{name}_pc"] = 1e12 * charge
+    peak, low, charge = worst_glitch(glitches)
+    figures["glitch_max_na"] = max(figures[f"glitch_{name}_na"] for name in edges)
+    figures["glitch_peak_ua"] = 1e6 * peak
+    figures["glitch_low_ua"] = 1e6 * low
+    figures["glitch_charge_pc"] = 1e12 * charge
+
+    table = glitch_table(glitches)
+    (folder / GLITCH_TABLE).write_text(table)
+    print(table, end="")
     return figures
 
 
-def _system_figures(data):
+def wake(folder):
+    data = read_wrdata(folder / "wake_tran.txt", ["iout", "kl", "kd", "pd"])
     t, iout = data["x"], data["iout"]
-    errors = _mode_errors(t, iout)
-    high_start, high_stop = SYSTEM["modes"]["high"]
-    wake_t, wake_i = window(t, iout, SYSTEM["wake"] - 0.1e-3, high_stop)
-    relight_t, relight_i = window(t, iout, SYSTEM["light"] - 0.1e-3, SYSTEM["end"])
-    skew_t, skew_pd = window(t, data["pd"], *SYSTEM["skew"])
-    figures = {f"error_{mode}_pa": value for mode, value in errors.items()}
-    figures.update({
-        "error_pa": worst_signed(errors),
-        "wake_ms": 1e3 * settle_time(wake_t, wake_i, SYSTEM["wake"]),
-        "dark_to_light_ms": 1e3 * settle_time(relight_t, relight_i, SYSTEM["light"]),
-        "cathode_min_v": float(min(np.min(data["kl"]), np.min(data["kd"]))),
-        "pd_skew_max_v": float(np.max(skew_pd)),
-    })
-    figures.update(_edge_figures(t, iout))
+    wake_t, wake_i = window(t, iout, WAKE["wake"] - LEVEL_GUARD, WAKE["high"][1])
+    figures = {
+        "wake_ms": 1e3 * settle_time(wake_t, wake_i, WAKE["wake"]),
+        "error_high_pa": input_referred_error_pa(window_mean(t, iout, *WAKE["high"]), GAIN["high"], LIGHT_A),
+        "cathode_min_v": _cathode_min(data),
+    }
+    figures.update(_glitch_figures(folder, t, iout, {"wake_high": (WAKE["wake"], WAKE["end"])}))
     return figures
 
 
 def system(folder):
-    figures = _system_figures(read_wrdata(folder / "system_tran.txt", ["iout", "kl", "kd", "pd"]))
-    # the tight rerun covers the wake-up and the first high-gain reading
+    data = read_wrdata(folder / "system_tran.txt", ["iout", "kl", "kd", "pd"])
+    t, iout = data["x"], data["iout"]
+    errors = _mode_errors(t, iout)
+    _, skew_pd = window(t, data["pd"], *SYSTEM["skew"])
+    figures = {f"error_{mode}_pa": value for mode, value in errors.items()}
+    figures.update({
+        "error_pa": worst_signed(errors),
+        "cathode_min_v": _cathode_min(data),
+        "pd_skew_max_v": float(np.max(skew_pd)),
+    })
+    for name, (edge, following) in SYSTEM["edges"].items():
+        span_t, span_i = window(t, iout, edge - LEVEL_GUARD, following - LEVEL_GUARD)
+        figures[f"mode_settle_{name}_ms"] = 1e3 * settle_time(span_t, span_i, edge)
+    figures["mode_settle_max_ms"] = max(figures[f"mode_settle_{name}_ms"] for name in SYSTEM["edges"])
+    figures.update(_glitch_figures(folder, t, iout, SYSTEM["edges"]))
+
+    # the tight rerun covers the first high-gain reading
     tight = read_wrdata(folder / "system_tight.txt", ["iout"])
     high_tight = input_referred_error_pa(window_mean(tight["x"], tight["iout"], *SYSTEM["modes"]["high"]),
                                          GAIN["high"], LIGHT_A)
     figures["gmin_shift_pa"] = abs(high_tight - figures["error_high_pa"])
     return figures
+
+
+def relight(folder):
+    data = read_wrdata(folder / "relight_tran.txt", ["iout", "kl", "kd"])
+    span_t, span_i = window(data["x"], data["iout"], RELIGHT["light"] - LEVEL_GUARD, RELIGHT["end"])
+    return {"dark_to_light_ms": 1e3 * settle_time(span_t, span_i, RELIGHT["light"]),
+            "cathode_min_v": _cathode_min(data)}
 
 
 def transfer(folder):
@@ -289,8 +297,8 @@ def supply(folder):
             "gmin_shift_pct": abs(tight - shift)}
 
 
-BENCHES = {"dark": dark, "system": system, "transfer": transfer, "step": step, "loops": loops,
-           "power": power, "supply": supply}
+BENCHES = {"dark": dark, "wake": wake, "system": system, "relight": relight, "transfer": transfer,
+           "step": step, "loops": loops, "power": power, "supply": supply}
 
 
 def main(argv):

@@ -1,7 +1,7 @@
 """Datasheet plots, from the folders of `signoff sim` runs.
 
 Run as `python3 -m cavlume.sheet [--out doc/img] RUN_FOLDER...`; each RUN_FOLDER is the --out
-folder of one run of the transfer, dark, step or system bench.
+folder of one run of the transfer, dark, step or wake bench.
 """
 
 import argparse
@@ -16,12 +16,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from cavlume.measure import GAIN, gain_error_signed_pct, input_referred_error_pa, settle_time  # noqa: E402
-from cavlume.post import DARK_A, LIGHT_A, STEP, SYSTEM, window  # noqa: E402
+from cavlume.measure import window  # noqa: E402
+from cavlume.post import DARK_A, LIGHT_A, STEP, WAKE  # noqa: E402
 from cavlume.waves import read_wrdata  # noqa: E402
 
-BENCHES = ("transfer", "dark", "step", "system")
+BENCHES = ("transfer", "dark", "step", "wake")
 PLOTS = {"transfer": "transfer_modes.png", "dark": "dark_residual.png", "step": "step_high.png",
-         "system": "wake_up.png"}
+         "wake": "wake_up.png"}
 # corners of the specification: process, supply in V, temperature in C
 CORNERS = {"typical": ("tt", 3.3, 27), "slow_cold": ("ss", 3.0, 0), "slow_hot": ("ss", 3.0, 70),
            "fast_hot": ("ff", 3.6, 70)}
@@ -160,12 +161,12 @@ def step_figures(folder):
 
 
 def wake_figures(folder):
-    """The first WAKE_SHOWN of the system bench, input-referred in high gain, and the wake-up time in ms."""
-    data = read_wrdata(Path(folder) / "system_tran.txt", ["iout", "kl", "kd", "pd"])
+    """The first WAKE_SHOWN of the wake bench, input-referred in high gain, and the wake-up time in ms."""
+    data = read_wrdata(Path(folder) / "wake_tran.txt", ["iout", "kl", "kd", "pd"])
     t = data["x"]
-    wake_t, wake_i = window(t, data["iout"], SYSTEM["wake"] - 0.1e-3, SYSTEM["modes"]["high"][1])
-    wake_ms = 1e3 * settle_time(wake_t, wake_i, SYSTEM["wake"])
-    final = float(np.mean(wake_i[wake_t >= SYSTEM["modes"]["high"][0]])) / GAIN["high"]
+    wake_t, wake_i = window(t, data["iout"], WAKE["wake"] - 0.1e-3, WAKE["high"][1])
+    wake_ms = 1e3 * settle_time(wake_t, wake_i, WAKE["wake"])
+    final = float(np.mean(wake_i[wake_t >= WAKE["high"][0]])) / GAIN["high"]
     # the record starts one step after 0
     window(t, t, t[0], WAKE_SHOWN)
     shown = t <= WAKE_SHOWN
@@ -250,11 +251,11 @@ def plot_wake(figures, words, out):
     final = 1e9 * figures["final"]
     top.plot(1e3 * figures["t"], 1e9 * figures["input"], lw=1.2)
     top.axhspan(0.99 * final, 1.01 * final, color="C2", alpha=0.2, label="within 1 %")
-    settled = 1e3 * SYSTEM["wake"] + figures["wake_ms"]
+    settled = 1e3 * WAKE["wake"] + figures["wake_ms"]
     top.axvline(settled, color="C1", lw=0.8, ls="--", label=f"{figures['wake_ms']:.2f} ms after GS leaves 00")
     top.set_ylim(-0.2, 1.4)
-    top.axvline(1e3 * SYSTEM["wake"], color="grey", lw=0.8, ls=":")
-    top.text(1e3 * SYSTEM["wake"] + 0.1, 1.25, f"GS 00 to 01; peak {1e9 * figures['peak']:.0f} nA, off scale",
+    top.axvline(1e3 * WAKE["wake"], color="grey", lw=0.8, ls=":")
+    top.text(1e3 * WAKE["wake"] + 0.1, 1.25, f"GS 00 to 01; peak {1e9 * figures['peak']:.0f} nA, off scale",
              fontsize=7)
     top.set_ylabel("IOUT / 1000 (nA)")
     top.legend(fontsize=8, loc="lower right")
@@ -266,7 +267,7 @@ def plot_wake(figures, words, out):
     bottom.set_xlabel("time (ms)")
     bottom.legend(fontsize=7, loc="center right")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Wake-up into high gain at 1 nA of light\nsystem bench, {words}", fontsize=9)
+    top.set_title(f"Wake-up into high gain at 1 nA of light\nwake bench, {words}", fontsize=9)
     _finish(figure, out)
 
 
@@ -284,7 +285,7 @@ def read_runs(folders):
             figures = dark_figures(sample_folders)
         else:
             case, words = run.single()
-            figures = {"transfer": transfer_figures, "step": step_figures, "system": wake_figures}[run.bench](case)
+            figures = {"transfer": transfer_figures, "step": step_figures, "wake": wake_figures}[run.bench](case)
         found[run.bench] = (figures, f"{words}, {run.core}")
     return found
 
@@ -312,7 +313,7 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"cavlume.sheet: {error}", file=sys.stderr)
         return 1
-    draw = {"transfer": plot_transfer, "dark": plot_dark, "step": plot_step, "system": plot_wake}
+    draw = {"transfer": plot_transfer, "dark": plot_dark, "step": plot_step, "wake": plot_wake}
     for bench, (figures, words) in found.items():
         out = Path(args.out) / PLOTS[bench]
         draw[bench](figures, words, out)

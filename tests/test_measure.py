@@ -3,10 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from cavlume.measure import (FULL_SCALE, GAIN, INPUT_RANGE, gain_error_pct, gain_error_signed_pct,
-                             input_referred_error_pa, linearity_pct_fs, low_frequency_gain, phase_margin,
-                             settle_time,
-                             tail_mean, tian_loop_gain, worst_signed)
+from cavlume.measure import (FULL_SCALE, GAIN, INPUT_RANGE, area_above, edge_glitch, gain_error_pct,
+                             gain_error_signed_pct, glitch, input_referred_error_pa, linearity_pct_fs,
+                             low_frequency_gain, phase_margin, settle_time, settled_level, tail_mean,
+                             tian_loop_gain, window, window_mean, worst_glitch, worst_signed)
 
 DARK = 500e-12
 
@@ -231,6 +231,125 @@ def test_settle_bad_input_fails(change):
 def test_tail_mean():
     t = np.linspace(0, 1, 101)
     assert tail_mean(t, 2 * t) == pytest.approx(2 * 0.975, rel=1e-12)
+
+
+# windows
+
+def test_window_mean_of_ramp():
+    t = np.linspace(0, 10, 1001)
+    assert window_mean(t, 2 * t, 2, 4) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5, 2.0), (-1.0, 0.5), (0.51, 0.55)])
+def test_window_outside_record_fails(start, stop):
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        window(t, t, start, stop)
+
+
+# glitches after an edge
+
+EDGE, FOLLOWING = 1e-3, 6e-3
+
+
+def _pulse(height, width, before=2e-6, after=1e-6, delay=5e-6):
+    """before until 1 us ahead of the edge, then after, with a rectangle of height for width after delay."""
+    start, stop = EDGE + delay, EDGE + delay + width
+    t = np.concatenate([np.linspace(0, EDGE - 1e-6, 1000), [EDGE, start, start, stop, stop],
+                        np.linspace(stop + 1e-6, FOLLOWING, 5001)])
+    y = np.concatenate([np.full(1000, before), [after, after, height, height, after], np.full(5001, after)])
+    return t, y
+
+
+@pytest.mark.parametrize("height, width", [(24e-6, 5e-6), (12e-6, 5e-6), (24e-6, 2.5e-6)])
+def test_glitch_rectangular_pulse(height, width):
+    t, y = _pulse(height, width)
+    peak, low, charge = glitch(t, y, EDGE, FOLLOWING)
+    assert charge == pytest.approx((height - 1e-6) * width, rel=1e-3)
+    assert peak == pytest.approx(height, rel=1e-9)
+    assert low == pytest.approx(1e-6, rel=1e-9)
+
+
+def test_glitch_pulse_below_final_has_no_charge():
+    t, y = _pulse(0.2e-6, 50e-6)
+    peak, low, charge = glitch(t, y, EDGE, FOLLOWING)
+    assert charge == 0.0
+    assert low == pytest.approx(0.2e-6)
+    assert peak == pytest.approx(1e-6)
+
+
+def test_glitch_level_before_the_edge_does_not_count():
+    # a high level before the edge is no glitch of this edge
+    t, y = _pulse(1e-6, 1e-6, before=30e-6)
+    peak, _, charge = glitch(t, y, EDGE, FOLLOWING)
+    assert charge == pytest.approx(0.0, abs=1e-20)
+    assert peak == pytest.approx(1e-6)
+
+
+def test_glitch_final_level_from_before_the_following_event():
+    t, y = _pulse(5e-6, 10e-6)
+    assert settled_level(t, y, FOLLOWING) == pytest.approx(1e-6)
+    # a drift after the final span lifts nothing
+    y = np.where(t > FOLLOWING - 0.05e-3, 1.5e-6, y)
+    assert glitch(t, y, EDGE, FOLLOWING)[2] == pytest.approx(4e-6 * 10e-6 + 0.5e-6 * 0.05e-3, rel=1e-2)
+
+
+def test_area_above_crossing_triangles():
+    # 0 to 2 and back over 2 s, level 1: two triangles of 0.5 s by 1
+    t = np.array([0.0, 1.0, 2.0])
+    assert area_above(t, np.array([0.0, 2.0, 0.0]), 1.0) == pytest.approx(0.5, rel=1e-12)
+    assert area_above(t, np.array([2.0, 0.0, 2.0]), 1.0) == pytest.approx(0.5, rel=1e-12)
+    assert area_above(t, np.array([3.0, 3.0, 3.0]), 1.0) == pytest.approx(4.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge, following", [(-1e-3, FOLLOWING), (EDGE, 7e-3), (5.7e-3, FOLLOWING)])
+def test_glitch_record_not_covering_fails(edge, following):
+    t, y = _pulse(5e-6, 10e-6)
+    with pytest.raises(ValueError):
+        glitch(t, y, edge, following)
+
+
+@pytest.mark.parametrize("change", ["nan", "length", "order", "text"])
+def test_glitch_garbled_record_fails(change):
+    t, y = _pulse(5e-6, 10e-6)
+    if change == "nan":
+        y[1002] = np.nan
+    elif change == "length":
+        y = y[:-1]
+    elif change == "order":
+        t = t[::-1]
+    elif change == "text":
+        y = y.astype(str)
+    with pytest.raises(ValueError):
+        glitch(t, y, EDGE, FOLLOWING)
+
+
+@pytest.mark.parametrize("glitches", [
+    [(24e-6, 0.0, 120e-12), (1.4e-6, -1e-9, 2e-12)],
+    [(1.4e-6, -1e-9, 2e-12), (24e-6, 0.0, 120e-12)],
+    {"wake": (24e-6, 0.0, 120e-12), "change": (1.4e-6, -1e-9, 2e-12)},
+])
+def test_worst_glitch_either_order(glitches):
+    assert worst_glitch(glitches) == (24e-6, -1e-9, 120e-12)
+
+
+def test_worst_glitch_takes_each_figure_from_its_own_edge():
+    assert worst_glitch([(2.0, 0.5, 1.0), (1.0, -0.5, 3.0)]) == (2.0, -0.5, 3.0)
+
+
+@pytest.mark.parametrize("glitches", [[], [(1.0, 0.0)], [(1.0, 0.0, float("nan"))], [("a", "b", "c")]])
+def test_worst_glitch_bad_input_fails(glitches):
+    with pytest.raises(ValueError):
+        worst_glitch(glitches)
+
+
+@pytest.mark.parametrize("spike, dip, excursion", [(0.5, 0.8, 0.8), (0.9, 0.3, 0.9)])
+def test_edge_glitch_takes_larger_excursion(spike, dip, excursion):
+    t = np.linspace(0, 10e-3, 10001)
+    y = np.where(t < 2e-3, 1.0, 2.0)
+    y[(t > 3e-3) & (t < 3.1e-3)] = 2.0 + spike
+    y[(t > 4e-3) & (t < 4.1e-3)] = 1.0 - dip
+    assert edge_glitch(t, y, 2e-3, 10e-3) == pytest.approx(excursion)
 
 
 # loop gain by Tian's method

@@ -23,19 +23,6 @@ def _write_complex(path, freq, *columns):
     np.savetxt(path, rows, fmt="%.10e")
 
 
-# windows
-
-def test_window_mean_of_ramp():
-    t = np.linspace(0, 10, 1001)
-    assert post.window_mean(t, 2 * t, 2, 4) == pytest.approx(6.0)
-
-
-def test_window_outside_record_fails():
-    t = np.linspace(0, 1, 11)
-    with pytest.raises(ValueError):
-        post.window_mean(t, t, 0.5, 2.0)
-
-
 # dark bench
 
 def _dark_folder(folder, iout, iout_tight, diff=1e-3):
@@ -63,38 +50,47 @@ def test_dark_missing_file_fails(tmp_path):
         post.dark(tmp_path)
 
 
-# system bench
+# wake, system and relight benches
 
 SYSTEM_GAINS = {"high": "high", "medium": "medium", "high_again": "high", "low": "low", "high_last": "high"}
 
 
-def _system_record(errors, tau=0.2e-3, dark_sign=-1.0, taus=None):
-    """IOUT through the system schedule; errors in pA per mode, each mode rising from zero."""
-    t = np.linspace(0, post.SYSTEM["end"], 49001)
-    level = np.zeros_like(t)
+def _level(mode, error_pa=0.0):
+    return post.GAIN[mode] * (LIGHT + 1e-12 * error_pa)
+
+
+def _system_record(errors, tau=0.2e-3, taus=None, spike=None, points=21001):
+    """IOUT through the system schedule; errors in pA per mode, each mode after the first rising from zero.
+
+    spike = (edge name, height in A, width in s) holds IOUT that far above the final level of the
+    mode that the edge enters, for that long just after the edge.
+    """
+    t = np.linspace(0, post.SYSTEM["end"], points)
+    level = np.full_like(t, _level("high", errors["high"]))
     starts = sorted(post.SYSTEM["starts"].items(), key=lambda item: item[1])
-    stops = [start for _, start in starts[1:]] + [post.SYSTEM["dark"]]
-    for (name, start), stop in zip(starts, stops):
-        mode = SYSTEM_GAINS[name]
+    stops = [start for _, start in starts[1:]] + [post.SYSTEM["end"] + 1]
+    for (name, start), stop in list(zip(starts, stops))[1:]:
         inside = (t >= start) & (t < stop)
-        target = post.GAIN[mode] * (LIGHT + 1e-12 * errors[mode])
         rise = (taus or {}).get(name, tau)
-        level[inside] = target * (1 - np.exp(-(t[inside] - start) / rise))
-    # dark, then light
-    high = post.GAIN["high"] * (LIGHT + 1e-12 * errors["high"])
-    dark_level = post.GAIN["high"] * (1 + dark_sign) * post.DARK_A
-    level[(t >= post.SYSTEM["dark"]) & (t < post.SYSTEM["light"])] = dark_level
-    after = t >= post.SYSTEM["light"]
-    level[after] = high + (dark_level - high) * np.exp(-(t[after] - post.SYSTEM["light"]) / tau)
+        level[inside] = _level(SYSTEM_GAINS[name], errors[SYSTEM_GAINS[name]]) * (1 - np.exp(-(t[inside] - start) / rise))
+    if spike is not None:
+        name, height, width = spike
+        edge = post.SYSTEM["edges"][name][0]
+        entered = SYSTEM_GAINS[next(start for start, time in starts if time == edge)]
+        level[(t > edge + 10e-6) & (t < edge + 10e-6 + width)] = _level(entered, errors[entered]) + height
     return t, level
 
 
-def _system_folder(folder, errors, **kwargs):
+def _system_folder(folder, errors, tight_high=None, pd=None, **kwargs):
     t, iout = _system_record(errors, **kwargs)
     cathode = np.full_like(t, 1.0)
-    pd = np.zeros_like(t)
-    _write(folder / "system_tran.txt", t, iout, cathode, cathode - 0.01, pd)
-    _write(folder / "system_tight.txt", t, iout)
+    _write(folder / "system_tran.txt", t, iout, cathode, cathode - 0.01, np.zeros_like(t) if pd is None else pd(t))
+    keep = t <= 1e-3
+    tight = np.full(np.count_nonzero(keep), _level("high", errors["high"] if tight_high is None else tight_high))
+    _write(folder / "system_tight.txt", t[keep], tight)
+
+
+ZERO = {"high": 0.0, "medium": 0.0, "low": 0.0}
 
 
 @pytest.mark.parametrize("errors, worst", [
@@ -109,16 +105,9 @@ def test_system_worst_mode(tmp_path, errors, worst):
     assert figures["cathode_min_v"] == pytest.approx(0.99)
 
 
-def test_system_wake_time(tmp_path):
-    tau = 0.2e-3
-    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0}, tau=tau)
-    figures = post.system(tmp_path)
-    assert figures["wake_ms"] == pytest.approx(1e3 * tau * np.log(100), rel=0.02)
-
-
 def test_system_mode_entry_times(tmp_path):
     tau = 0.3e-3
-    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0}, tau=tau)
+    _system_folder(tmp_path, ZERO, tau=tau)
     figures = post.system(tmp_path)
     for name in post.SYSTEM["edges"]:
         assert figures[f"mode_settle_{name}_ms"] == pytest.approx(1e3 * tau * np.log(100), rel=0.02)
@@ -127,42 +116,69 @@ def test_system_mode_entry_times(tmp_path):
 @pytest.mark.parametrize("slow, other", [("high_last", "high_again"), ("high_again", "high_last")])
 def test_system_slowest_mode_entry(tmp_path, slow, other):
     taus = {slow: 0.7e-3, other: 0.3e-3}
-    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0}, taus=taus)
+    _system_folder(tmp_path, ZERO, taus=taus)
     figures = post.system(tmp_path)
     assert figures["mode_settle_max_ms"] == pytest.approx(1e3 * 0.7e-3 * np.log(100), rel=0.05)
 
 
 def test_system_glitch_known(tmp_path):
-    # every mode rises from zero, so each change dips to zero from the lower of its two levels
-    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0})
+    # every mode after the first rises from zero, so each change dips to zero from the lower of its levels
+    _system_folder(tmp_path, ZERO)
     figures = post.system(tmp_path)
     assert figures["glitch_high_low_na"] == pytest.approx(10.0, rel=1e-2)
     assert figures["glitch_medium_high_na"] == pytest.approx(100.0, rel=1e-3)
-    assert figures["glitch_wake_high_na"] == pytest.approx(0.0, abs=1e-6)
     assert figures["glitch_max_na"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["glitch_low_ua"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["glitch_peak_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["glitch_charge_pc"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("spike, dip, glitch", [(0.5, 0.8, 0.8), (0.9, 0.3, 0.9)])
-def test_edge_glitch_takes_larger_excursion(spike, dip, glitch):
-    t = np.linspace(0, 10e-3, 10001)
-    y = np.where(t < 2e-3, 1.0, 2.0)
-    y[(t > 3e-3) & (t < 3.1e-3)] = 2.0 + spike
-    y[(t > 4e-3) & (t < 4.1e-3)] = 1.0 - dip
-    assert post.edge_glitch(t, y, 2e-3, 10e-3) == pytest.approx(glitch)
+@pytest.mark.parametrize("edge, other", [("high_low", "low_high"), ("low_high", "high_low")])
+def test_system_worst_glitch_charge(tmp_path, edge, other):
+    # 0.5 uA for 20 us after one edge (10 pC), and 0.3 uA for 10 us after the other (3 pC)
+    t, first = _system_record(ZERO, spike=(edge, 0.5e-6, 20e-6), points=210001)
+    _, second = _system_record(ZERO, spike=(other, 0.3e-6, 10e-6), points=210001)
+    iout = np.maximum(first, second)
+    cathode = np.full_like(t, 1.0)
+    _write(tmp_path / "system_tran.txt", t, iout, cathode, cathode, np.zeros_like(t))
+    keep = t <= 1e-3
+    _write(tmp_path / "system_tight.txt", t[keep], iout[keep])
+    figures = post.system(tmp_path)
+    assert figures["glitch_charge_pc"] == pytest.approx(10.0, rel=0.02)
+    assert figures[f"glitch_charge_{edge}_pc"] == pytest.approx(10.0, rel=0.02)
+    assert figures[f"glitch_charge_{other}_pc"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_system_glitch_table_has_every_mode_edge(tmp_path, capsys):
+    t, iout = _system_record(ZERO, spike=("high_low", 0.5e-6, 20e-6), points=210001)
+    cathode = np.full_like(t, 1.0)
+    _write(tmp_path / "system_tran.txt", t, iout, cathode, cathode, np.zeros_like(t))
+    keep = t <= 1e-3
+    _write(tmp_path / "system_tight.txt", t[keep], iout[keep])
+    post.system(tmp_path)
+    rows = {line.split()[0]: [float(word) for word in line.split()[1:]]
+            for line in (tmp_path / post.GLITCH_TABLE).read_text().splitlines()[1:]}
+    assert list(rows) == list(post.SYSTEM["edges"])
+    assert rows["high_low"][0] == pytest.approx(0.51, rel=1e-3)
+    assert rows["high_low"][2] == pytest.approx(10.0, rel=0.02)
+    assert rows["low_high"][2] == pytest.approx(0.0, abs=1e-3)
+    assert "high_low" in capsys.readouterr().out
+
+
+def test_system_pd_skew(tmp_path):
+    _system_folder(tmp_path, ZERO, pd=lambda t: np.where((t > 1.05e-3) & (t < 1.06e-3), 0.04, 0.0))
+    assert post.system(tmp_path)["pd_skew_max_v"] == pytest.approx(0.04)
 
 
 def test_system_unsettled_mode_entry_fails(tmp_path):
     # the line of the new segment never reaches the array input level
-    _system_folder(tmp_path, {"high": 0.0, "medium": 0.0, "low": 0.0}, taus={"high_last": 20e-3})
+    _system_folder(tmp_path, ZERO, taus={"high_last": 20e-3})
     with pytest.raises(ValueError):
         post.system(tmp_path)
 
 
 def test_system_gmin_shift_from_the_short_rerun(tmp_path):
-    _system_folder(tmp_path, {"high": 3.0, "medium": 0.0, "low": 0.0})
-    t, iout = _system_record({"high": -2.0, "medium": 0.0, "low": 0.0})
-    keep = t <= 11e-3
-    _write(tmp_path / "system_tight.txt", t[keep], iout[keep])
+    _system_folder(tmp_path, {"high": 3.0, "medium": 0.0, "low": 0.0}, tight_high=-2.0)
     assert post.system(tmp_path)["gmin_shift_pa"] == pytest.approx(5.0, abs=0.05)
 
 
@@ -173,12 +189,117 @@ def test_system_dark_sign_swapped_is_caught(tmp_path):
 
 
 def test_system_short_record_fails(tmp_path):
-    t, iout = _system_record({"high": 0.0, "medium": 0.0, "low": 0.0})
-    keep = t < 40e-3
+    _system_folder(tmp_path, ZERO)
+    t, iout = _system_record(ZERO)
+    keep = t < 18e-3
     _write(tmp_path / "system_tran.txt", t[keep], iout[keep], iout[keep], iout[keep], iout[keep])
-    _write(tmp_path / "system_tight.txt", t[keep], iout[keep])
     with pytest.raises(ValueError):
         post.system(tmp_path)
+
+
+def test_system_missing_tight_rerun_fails(tmp_path):
+    _system_folder(tmp_path, ZERO)
+    (tmp_path / "system_tight.txt").unlink()
+    with pytest.raises(ValueError, match="system_tight.txt"):
+        post.system(tmp_path)
+
+
+def _wake_folder(folder, tau=0.2e-3, peak=None, error_pa=0.0):
+    """Power-down until the wake edge, then a first-order rise; peak = (height in A, width in s) after the edge."""
+    t = np.linspace(0, post.WAKE["end"], 22001)
+    after = t >= post.WAKE["wake"]
+    iout = np.zeros_like(t)
+    iout[after] = _level("high", error_pa) * (1 - np.exp(-(t[after] - post.WAKE["wake"]) / tau))
+    if peak is not None:
+        height, width = peak
+        iout[(t > post.WAKE["wake"]) & (t <= post.WAKE["wake"] + width)] = height
+    cathode = np.where(after, 1.0, -0.01)
+    _write(folder / "wake_tran.txt", t, iout, cathode, cathode, np.where(after, 0.0, 3.3))
+
+
+def test_wake_time_and_reading(tmp_path):
+    tau = 0.2e-3
+    _wake_folder(tmp_path, tau=tau, error_pa=4.0)
+    figures = post.wake(tmp_path)
+    assert figures["wake_ms"] == pytest.approx(1e3 * tau * np.log(100), rel=0.02)
+    assert figures["error_high_pa"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["cathode_min_v"] == pytest.approx(-0.01)
+
+
+def test_wake_glitch_known(tmp_path):
+    # 24 uA for 5 us: 5 us x (24 uA - 1 uA) above the final level
+    _wake_folder(tmp_path, peak=(24e-6, 5e-6))
+    figures = post.wake(tmp_path)
+    assert figures["glitch_peak_ua"] == pytest.approx(24.0, rel=1e-6)
+    assert figures["glitch_peak_wake_high_ua"] == pytest.approx(24.0, rel=1e-6)
+    assert figures["glitch_low_ua"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["glitch_charge_pc"] == pytest.approx(5e-6 * 23e-6 * 1e12, rel=0.02)
+
+
+def test_glitch_table_rows():
+    table = post.glitch_table({"wake_high": (24e-6, 0.0, 115e-12), "high_low": (1.5e-6, -2e-9, 3.25e-12)})
+    lines = table.splitlines()
+    assert lines[0].split() == ["edge", "peak", "(uA)", "lowest", "(uA)", "charge", "(pC)"]
+    assert lines[1].split() == ["wake_high", "24.0000", "0.0000", "115.0000"]
+    assert lines[2].split() == ["high_low", "1.5000", "-0.0020", "3.2500"]
+    # no row reads as a figure
+    assert "=" not in table
+
+
+def test_wake_glitch_table_in_folder_and_stdout(tmp_path, capsys, monkeypatch):
+    _wake_folder(tmp_path, peak=(24e-6, 5e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "wake"]) == 0
+    table = (tmp_path / post.GLITCH_TABLE).read_text().splitlines()
+    assert [line.split()[0] for line in table] == ["edge", "wake_high"]
+    peak, low, charge = map(float, table[1].split()[1:])
+    assert (peak, low) == (pytest.approx(24.0), pytest.approx(0.0, abs=1e-4))
+    assert charge == pytest.approx(115.0, rel=0.02)
+    out = capsys.readouterr().out
+    assert table[1] in out
+    assert "glitch_charge_pc = " in out
+
+
+def test_wake_garbled_record_fails(tmp_path):
+    _wake_folder(tmp_path)
+    path = tmp_path / "wake_tran.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(ValueError, match="non-numeric"):
+        post.wake(tmp_path)
+
+
+def test_wake_record_before_the_edge_fails(tmp_path):
+    _wake_folder(tmp_path)
+    data = np.loadtxt(tmp_path / "wake_tran.txt")
+    np.savetxt(tmp_path / "wake_tran.txt", data[data[:, 0] >= 1.5e-3], fmt="%.10e")
+    with pytest.raises(ValueError, match="does not cover"):
+        post.wake(tmp_path)
+
+
+def _relight_folder(folder, tau):
+    t = np.linspace(0, post.RELIGHT["end"], 19001)
+    iout = np.full_like(t, _level("high"))
+    dark = (t >= post.RELIGHT["dark"]) & (t < post.RELIGHT["light"])
+    iout[dark] = _level("high") * np.exp(-(t[dark] - post.RELIGHT["dark"]) / 0.1e-3)
+    light = t >= post.RELIGHT["light"]
+    iout[light] = _level("high") * (1 - np.exp(-(t[light] - post.RELIGHT["light"]) / tau))
+    cathode = np.full_like(t, 1.0)
+    _write(folder / "relight_tran.txt", t, iout, cathode, cathode - 0.02)
+
+
+@pytest.mark.parametrize("tau", [0.5e-3, 1.0e-3])
+def test_relight_time(tmp_path, tau):
+    _relight_folder(tmp_path, tau)
+    figures = post.relight(tmp_path)
+    assert figures["dark_to_light_ms"] == pytest.approx(1e3 * tau * np.log(100), rel=0.02)
+    assert figures["cathode_min_v"] == pytest.approx(0.98)
+
+
+def test_relight_missing_record_fails(tmp_path):
+    with pytest.raises(ValueError, match="relight_tran.txt"):
+        post.relight(tmp_path)
 
 
 # transfer bench

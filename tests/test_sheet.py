@@ -8,7 +8,7 @@ import pytest
 from cavlume import sheet
 
 CASES = Path(__file__).parent / "cases" / "sheet"
-GOOD = ["transfer", "dark", "step", "system"]
+GOOD = ["transfer", "dark", "step", "wake"]
 
 
 def _case(name):
@@ -101,7 +101,7 @@ def test_step_settling():
 
 
 def test_wake_time():
-    figures = sheet.wake_figures(_case("system"))
+    figures = sheet.wake_figures(_case("wake"))
     # from 0 at 1 ms up to 1 uA at 5 ms, within 1 % at 4.96 ms
     assert figures["wake_ms"] == pytest.approx(3.96, rel=1e-9)
     assert figures["final"] == pytest.approx(1e-9)
@@ -110,7 +110,7 @@ def test_wake_time():
 
 def test_garbled_record_fails():
     with pytest.raises(ValueError, match="non-numeric.*line 4"):
-        sheet.wake_figures(_case("system_garbled"))
+        sheet.wake_figures(_case("wake_garbled"))
 
 
 # the whole sheet
@@ -127,7 +127,7 @@ def test_sheet_writes_every_plot(tmp_path, capsys):
 
 @pytest.mark.parametrize("bad, message", [
     ("step_missing", "no such file"),
-    ("system_garbled", "non-numeric"),
+    ("wake_garbled", "non-numeric"),
     ("dark_missing", "no such file"),
     ("no_netlist", "no cav_core netlist"),
 ])

@@ -1,6 +1,7 @@
 """Figures for the Cavlume benches, computed from ngspice vectors."""
 
 from collections.abc import Mapping
+from typing import NamedTuple
 
 import numpy as np
 
@@ -207,14 +208,15 @@ def window_mean(t, y, start, stop):
 
 # glitches after an edge
 
-# The level an edge settles to is the mean over LEVEL_SPAN ending LEVEL_GUARD before the next event.
+# The level an edge settles to is the mean over LEVEL_SPAN ending LEVEL_GUARD before the
+# next event; the glitch figures read their final level right up to the next event.
 LEVEL_SPAN = 0.5e-3
 LEVEL_GUARD = 0.1e-3
 
 
-def settled_level(t, y, event, span=LEVEL_SPAN):
-    """Mean of y over `span` ending LEVEL_GUARD before `event`."""
-    return window_mean(t, y, event - LEVEL_GUARD - span, event - LEVEL_GUARD)
+def settled_level(t, y, event, span=LEVEL_SPAN, guard=LEVEL_GUARD):
+    """Mean of y over `span` ending `guard` before `event`."""
+    return window_mean(t, y, event - guard - span, event - guard)
 
 
 def area_above(t, y, level):
@@ -233,11 +235,11 @@ def area_above(t, y, level):
     return float(np.sum(area))
 
 
-def _edge_span(t, y, edge, following, span):
+def _edge_span(t, y, edge, following, span, guard):
     t, y = _time_record(t, y)
     edge = _scalar(edge, "edge")
     following = _scalar(following, "following")
-    if following - LEVEL_GUARD - span <= edge:
+    if following - guard - span <= edge:
         raise ValueError(f"the level before {following:g} s is read before the edge at {edge:g} s")
     return t, y, edge, following
 
@@ -248,7 +250,7 @@ def edge_glitch(t, y, edge, following, span=LEVEL_SPAN):
     The levels are settled_level before the edge and before the following event; the
     excursion is taken from the edge to the end of the second span.
     """
-    t, y, edge, following = _edge_span(t, y, edge, following, span)
+    t, y, edge, following = _edge_span(t, y, edge, following, span, LEVEL_GUARD)
     before = settled_level(t, y, edge, span)
     after = settled_level(t, y, following, span)
     _, inside = window(t, y, edge, following - LEVEL_GUARD)
@@ -257,31 +259,39 @@ def edge_glitch(t, y, edge, following, span=LEVEL_SPAN):
     return max(over, under, 0.0)
 
 
-def glitch(t, y, edge, following, span=LEVEL_SPAN):
-    """Peak and lowest y from an edge to the following event, and the area of y above its final level there.
+class Glitch(NamedTuple):
+    peak: float
+    low: float
+    final: float
+    area: float
 
-    Returns (peak, low, area); the final level is settled_level before the following
-    event, and the area is in units of y times seconds (charge, for a current).
+
+def glitch(t, y, edge, following, span=LEVEL_SPAN):
+    """Highest and lowest y from an edge to the following event, its final level, and its area above that level.
+
+    The final level is the mean of y over the last `span` before the following event
+    (the next edge, or the end of the run). The area is in units of y times seconds:
+    for a current, the charge delivered above the final level.
     """
-    t, y, edge, following = _edge_span(t, y, edge, following, span)
-    final = settled_level(t, y, following, span)
+    t, y, edge, following = _edge_span(t, y, edge, following, span, 0.0)
+    final = settled_level(t, y, following, span, guard=0.0)
     span_t, span_y = window(t, y, edge, following)
 
     # the span from exactly the edge to exactly the following event
     ends = np.interp([edge, following], t, y)
     span_t = np.concatenate([[edge], span_t, [following]])
     span_y = np.concatenate([[ends[0]], span_y, [ends[1]]])
-    return float(np.max(span_y)), float(np.min(span_y)), area_above(span_t, span_y, final)
+    return Glitch(float(np.max(span_y)), float(np.min(span_y)), final, area_above(span_t, span_y, final))
 
 
 def worst_glitch(glitches):
-    """Highest peak, lowest low and largest area over edges, each given as (peak, low, area)."""
+    """Highest peak, lowest low and largest area over edges, each given as (peak, low, final, area)."""
     if isinstance(glitches, Mapping):
         glitches = list(glitches.values())
     table = _array(glitches, "glitches")
-    if table.ndim != 2 or table.shape[1] != 3:
-        raise ValueError(f"glitches must be (peak, low, area) per edge, got shape {table.shape}")
-    return float(np.max(table[:, 0])), float(np.min(table[:, 1])), float(np.max(table[:, 2]))
+    if table.ndim != 2 or table.shape[1] != len(Glitch._fields):
+        raise ValueError(f"glitches must be (peak, low, final, area) per edge, got shape {table.shape}")
+    return float(np.max(table[:, 0])), float(np.min(table[:, 1])), float(np.max(table[:, 3]))
 
 
 # loop stability

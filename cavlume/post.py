@@ -19,7 +19,7 @@ DARK_A = 500e-12
 
 # Event times of bench/wake.sp, bench/system.sp and bench/relight.sp, in seconds. Each
 # deck's PWL sources use the same times.
-WAKE = {"wake": 1e-3, "high": (10.4e-3, 10.9e-3), "end": 11e-3}
+WAKE = {"wake": 1e-3, "high": (10.4e-3, 10.9e-3), "edges": {"wake_high": (1e-3, 11e-3)}, "end": 11e-3}
 SYSTEM = {
     "starts": {"high": 0.0, "medium": 1e-3, "high_again": 6e-3, "low": 11e-3, "high_last": 16e-3},
     "modes": {"high": (0.4e-3, 0.9e-3), "medium": (5.4e-3, 5.9e-3), "low": (15.4e-3, 15.9e-3)},
@@ -82,12 +82,24 @@ def _cathode_min(data):
 
 GLITCH_TABLE = "glitch_table.txt"
 
+# mode left and mode entered at each GS edge of the wake and system benches
+EDGE_MODES = {"wake_high": ("off", "high"), "high_medium": ("high", "medium"), "medium_high": ("medium", "high"),
+              "high_low": ("high", "low"), "low_high": ("low", "high")}
 
-def glitch_table(glitches):
-    """Text table of the peak, the lowest IOUT and the charge above the final level of each edge."""
-    lines = [f"{'edge':<14}{'peak (uA)':>12}{'lowest (uA)':>14}{'charge (pC)':>14}"]
-    for name, (peak, low, charge) in glitches.items():
-        lines.append(f"{name:<14}{1e6 * peak:>12.4f}{1e6 * low:>14.4f}{1e12 * charge:>14.4f}")
+
+def glitch_table(edges, glitches):
+    """Text table of each edge: its time, the modes, peak and lowest IOUT, final IOUT and the charge above it.
+
+    edges maps each edge's name to (time, following event) in s, glitches to its Glitch.
+    No line holds "=", so none reads as a figure.
+    """
+    lines = [f"{'edge':<13}{'at (ms)':>8}  {'from':<7}{'to':<7}{'peak (uA)':>11}{'lowest (uA)':>13}"
+             f"{'final (uA)':>12}{'charge (pC)':>13}"]
+    for name, (edge, _) in edges.items():
+        entered_from, entered = EDGE_MODES[name]
+        peak, low, final, charge = glitches[name]
+        lines.append(f"{name:<13}{1e3 * edge:>8.3f}  {entered_from:<7}{entered:<7}{1e6 * peak:>11.4f}"
+                     f"{1e6 * low:>13.4f}{1e6 * final:>12.4f}{1e12 * charge:>13.4f}")
     return "\n".join(lines) + "\n"
 
 
@@ -100,17 +112,17 @@ def _glitch_figures(folder, t, iout, edges):
     for name, (edge, following) in edges.items():
         figures[f"glitch_{name}_na"] = 1e9 * edge_glitch(t, iout, edge, following)
         glitches[name] = glitch(t, iout, edge, following)
-        peak, low, charge = glitches[name]
-        figures[f"glitch_peak_{name}_ua"] = 1e6 * peak
-        figures[f"glitch_low_{name}_ua"] = 1e6 * low
-        figures[f"glitch_charge_{name}_pc"] = 1e12 * charge
+        figures[f"glitch_peak_{name}_ua"] = 1e6 * glitches[name].peak
+        figures[f"glitch_low_{name}_ua"] = 1e6 * glitches[name].low
+        figures[f"glitch_final_{name}_ua"] = 1e6 * glitches[name].final
+        figures[f"glitch_charge_{name}_pc"] = 1e12 * glitches[name].area
     peak, low, charge = worst_glitch(glitches)
     figures["glitch_max_na"] = max(figures[f"glitch_{name}_na"] for name in edges)
     figures["glitch_peak_ua"] = 1e6 * peak
     figures["glitch_low_ua"] = 1e6 * low
     figures["glitch_charge_pc"] = 1e12 * charge
 
-    table = glitch_table(glitches)
+    table = glitch_table(edges, glitches)
     (folder / GLITCH_TABLE).write_text(table)
     print(table, end="")
     return figures
@@ -125,7 +137,7 @@ def wake(folder):
         "error_high_pa": input_referred_error_pa(window_mean(t, iout, *WAKE["high"]), GAIN["high"], LIGHT_A),
         "cathode_min_v": _cathode_min(data),
     }
-    figures.update(_glitch_figures(folder, t, iout, {"wake_high": (WAKE["wake"], WAKE["end"])}))
+    figures.update(_glitch_figures(folder, t, iout, WAKE["edges"]))
     return figures
 
 

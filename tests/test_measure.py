@@ -264,15 +264,16 @@ def _pulse(height, width, before=2e-6, after=1e-6, delay=5e-6):
 @pytest.mark.parametrize("height, width", [(24e-6, 5e-6), (12e-6, 5e-6), (24e-6, 2.5e-6)])
 def test_glitch_rectangular_pulse(height, width):
     t, y = _pulse(height, width)
-    peak, low, charge = glitch(t, y, EDGE, FOLLOWING)
+    peak, low, final, charge = glitch(t, y, EDGE, FOLLOWING)
     assert charge == pytest.approx((height - 1e-6) * width, rel=1e-3)
     assert peak == pytest.approx(height, rel=1e-9)
     assert low == pytest.approx(1e-6, rel=1e-9)
+    assert final == pytest.approx(1e-6, rel=1e-9)
 
 
 def test_glitch_pulse_below_final_has_no_charge():
     t, y = _pulse(0.2e-6, 50e-6)
-    peak, low, charge = glitch(t, y, EDGE, FOLLOWING)
+    peak, low, _, charge = glitch(t, y, EDGE, FOLLOWING)
     assert charge == 0.0
     assert low == pytest.approx(0.2e-6)
     assert peak == pytest.approx(1e-6)
@@ -281,17 +282,20 @@ def test_glitch_pulse_below_final_has_no_charge():
 def test_glitch_level_before_the_edge_does_not_count():
     # a high level before the edge is no glitch of this edge
     t, y = _pulse(1e-6, 1e-6, before=30e-6)
-    peak, _, charge = glitch(t, y, EDGE, FOLLOWING)
+    peak, _, _, charge = glitch(t, y, EDGE, FOLLOWING)
     assert charge == pytest.approx(0.0, abs=1e-20)
     assert peak == pytest.approx(1e-6)
 
 
-def test_glitch_final_level_from_before_the_following_event():
+def test_glitch_final_level_is_the_last_span_before_the_following_event():
     t, y = _pulse(5e-6, 10e-6)
+    # 1.5 uA over the last 0.1 ms: final (0.4 x 1 + 0.1 x 1.5) / 0.5 = 1.1 uA
+    y = np.where(t > FOLLOWING - 0.1e-3, 1.5e-6, y)
+    result = glitch(t, y, EDGE, FOLLOWING)
+    assert result.final == pytest.approx(1.1e-6, rel=1e-3)
+    assert result.area == pytest.approx(3.9e-6 * 10e-6 + 0.4e-6 * 0.1e-3, rel=1e-2)
+    # the settling level of edge_glitch stops 0.1 ms short of the event
     assert settled_level(t, y, FOLLOWING) == pytest.approx(1e-6)
-    # a drift after the final span lifts nothing
-    y = np.where(t > FOLLOWING - 0.05e-3, 1.5e-6, y)
-    assert glitch(t, y, EDGE, FOLLOWING)[2] == pytest.approx(4e-6 * 10e-6 + 0.5e-6 * 0.05e-3, rel=1e-2)
 
 
 def test_area_above_crossing_triangles():
@@ -325,19 +329,23 @@ def test_glitch_garbled_record_fails(change):
 
 
 @pytest.mark.parametrize("glitches", [
-    [(24e-6, 0.0, 120e-12), (1.4e-6, -1e-9, 2e-12)],
-    [(1.4e-6, -1e-9, 2e-12), (24e-6, 0.0, 120e-12)],
-    {"wake": (24e-6, 0.0, 120e-12), "change": (1.4e-6, -1e-9, 2e-12)},
+    [(24e-6, 0.0, 1e-6, 120e-12), (1.4e-6, -1e-9, 1e-8, 2e-12)],
+    [(1.4e-6, -1e-9, 1e-8, 2e-12), (24e-6, 0.0, 1e-6, 120e-12)],
+    {"wake": (24e-6, 0.0, 1e-6, 120e-12), "change": (1.4e-6, -1e-9, 1e-8, 2e-12)},
 ])
 def test_worst_glitch_either_order(glitches):
     assert worst_glitch(glitches) == (24e-6, -1e-9, 120e-12)
 
 
-def test_worst_glitch_takes_each_figure_from_its_own_edge():
-    assert worst_glitch([(2.0, 0.5, 1.0), (1.0, -0.5, 3.0)]) == (2.0, -0.5, 3.0)
+@pytest.mark.parametrize("first, second", [((2.0, 0.5, 9.0, 1.0), (1.0, -0.5, 0.0, 3.0)),
+                                           ((1.0, -0.5, 0.0, 3.0), (2.0, 0.5, 9.0, 1.0))])
+def test_worst_glitch_takes_each_figure_from_its_own_edge(first, second):
+    # the final level is no figure of its own: the largest one (9) is never reported
+    assert worst_glitch([first, second]) == (2.0, -0.5, 3.0)
 
 
-@pytest.mark.parametrize("glitches", [[], [(1.0, 0.0)], [(1.0, 0.0, float("nan"))], [("a", "b", "c")]])
+@pytest.mark.parametrize("glitches", [[], [(1.0, 0.0, 0.5)], [(1.0, 0.0, 0.5, float("nan"))],
+                                      [("a", "b", "c", "d")]])
 def test_worst_glitch_bad_input_fails(glitches):
     with pytest.raises(ValueError):
         worst_glitch(glitches)

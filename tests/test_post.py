@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from cavlume import post
+from cavlume.measure import Glitch
 from test_measure import A0, FREQ, _probe_runs
 
 LIGHT = 1e-9
@@ -65,12 +66,14 @@ def _system_record(errors, tau=0.2e-3, taus=None, spike=None, points=21001):
     spike = (edge name, height in A, width in s) holds IOUT that far above the final level of the
     mode that the edge enters, for that long just after the edge.
     """
-    t = np.linspace(0, post.SYSTEM["end"], points)
+    # times rounded, so that the edges fall on points exactly as in the file
+    t = np.round(np.linspace(0, post.SYSTEM["end"], points), 10)
     level = np.full_like(t, _level("high", errors["high"]))
     starts = sorted(post.SYSTEM["starts"].items(), key=lambda item: item[1])
     stops = [start for _, start in starts[1:]] + [post.SYSTEM["end"] + 1]
+    # as in ngspice, the point at an edge still holds the level before it
     for (name, start), stop in list(zip(starts, stops))[1:]:
-        inside = (t >= start) & (t < stop)
+        inside = (t > start) & (t <= stop)
         rise = (taus or {}).get(name, tau)
         level[inside] = _level(SYSTEM_GAINS[name], errors[SYSTEM_GAINS[name]]) * (1 - np.exp(-(t[inside] - start) / rise))
     if spike is not None:
@@ -125,12 +128,21 @@ def test_system_glitch_known(tmp_path):
     # every mode after the first rises from zero, so each change dips to zero from the lower of its levels
     _system_folder(tmp_path, ZERO)
     figures = post.system(tmp_path)
-    assert figures["glitch_high_low_na"] == pytest.approx(10.0, rel=1e-2)
-    assert figures["glitch_medium_high_na"] == pytest.approx(100.0, rel=1e-3)
-    assert figures["glitch_max_na"] == pytest.approx(100.0, rel=1e-3)
-    assert figures["glitch_low_ua"] == pytest.approx(0.0, abs=1e-9)
+    # the lowest point is 1 us after the edge, a fraction of the entered level up from zero
+    first_point = 1 - np.exp(-1e-6 / 0.2e-3)
+    assert figures["glitch_high_low_na"] == pytest.approx(10.0 * (1 - first_point), rel=1e-3)
+    assert figures["glitch_medium_high_na"] == pytest.approx(100.0 - 1000.0 * first_point, rel=1e-3)
+    assert figures["glitch_max_na"] == pytest.approx(100.0 - 100.0 * first_point, rel=1e-3)
+    assert figures["glitch_low_ua"] == pytest.approx(0.0, abs=1e-4)
     assert figures["glitch_peak_ua"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["glitch_charge_pc"] == pytest.approx(0.0, abs=1e-6)
+    # high to low: 1 uA at the edge, -10 nA from the final level 1 us later, so the
+    # triangle above 10 nA; high to medium falls to 0.1 uA and keeps less
+    above, below = 1e-6 - 1e-8, 1e-8 * np.exp(-1e-6 / 0.2e-3)
+    triangle_pc = 1e12 * 0.5 * above ** 2 / (above + below) * 1e-6
+    assert figures["glitch_charge_high_low_pc"] == pytest.approx(triangle_pc, rel=1e-3)
+    assert figures["glitch_charge_pc"] == pytest.approx(triangle_pc, rel=1e-3)
+    assert figures["glitch_charge_high_medium_pc"] < 0.9 * triangle_pc
+    assert figures["glitch_charge_medium_high_pc"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("edge, other", [("high_low", "low_high"), ("low_high", "high_low")])
@@ -156,12 +168,17 @@ def test_system_glitch_table_has_every_mode_edge(tmp_path, capsys):
     keep = t <= 1e-3
     _write(tmp_path / "system_tight.txt", t[keep], iout[keep])
     post.system(tmp_path)
-    rows = {line.split()[0]: [float(word) for word in line.split()[1:]]
+    rows = {line.split()[0]: line.split()[1:]
             for line in (tmp_path / post.GLITCH_TABLE).read_text().splitlines()[1:]}
     assert list(rows) == list(post.SYSTEM["edges"])
-    assert rows["high_low"][0] == pytest.approx(0.51, rel=1e-3)
-    assert rows["high_low"][2] == pytest.approx(10.0, rel=0.02)
-    assert rows["low_high"][2] == pytest.approx(0.0, abs=1e-3)
+    assert rows["high_low"][:3] == ["11.000", "high", "low"]
+    assert rows["low_high"][:3] == ["16.000", "low", "high"]
+    peak, low, final, charge = map(float, rows["high_low"][3:])
+    # the peak is the 1 uA of high gain at the edge itself
+    assert (peak, final) == (pytest.approx(1.0, rel=1e-4), pytest.approx(0.01, rel=1e-3))
+    assert low == pytest.approx(0.0, abs=1e-4)
+    assert charge == pytest.approx(10.0, rel=0.02)
+    assert float(rows["low_high"][-1]) == pytest.approx(0.0, abs=1e-3)
     assert "high_low" in capsys.readouterr().out
 
 
@@ -237,13 +254,21 @@ def test_wake_glitch_known(tmp_path):
 
 
 def test_glitch_table_rows():
-    table = post.glitch_table({"wake_high": (24e-6, 0.0, 115e-12), "high_low": (1.5e-6, -2e-9, 3.25e-12)})
-    lines = table.splitlines()
-    assert lines[0].split() == ["edge", "peak", "(uA)", "lowest", "(uA)", "charge", "(pC)"]
-    assert lines[1].split() == ["wake_high", "24.0000", "0.0000", "115.0000"]
-    assert lines[2].split() == ["high_low", "1.5000", "-0.0020", "3.2500"]
+    edges = {"wake_high": (1e-3, 11e-3), "high_low": (11e-3, 16e-3)}
+    glitches = {"high_low": Glitch(1.5e-6, -2e-9, 0.01e-6, 3.25e-12), "wake_high": Glitch(24e-6, 0.0, 1e-6, 115e-12)}
+    lines = post.glitch_table(edges, glitches).splitlines()
+    assert lines[0].split() == ["edge", "at", "(ms)", "from", "to", "peak", "(uA)", "lowest", "(uA)",
+                                "final", "(uA)", "charge", "(pC)"]
+    # in the order of the edges, whatever the order of the glitches
+    assert lines[1].split() == ["wake_high", "1.000", "off", "high", "24.0000", "0.0000", "1.0000", "115.0000"]
+    assert lines[2].split() == ["high_low", "11.000", "high", "low", "1.5000", "-0.0020", "0.0100", "3.2500"]
     # no row reads as a figure
-    assert "=" not in table
+    assert all("=" not in line for line in lines)
+
+
+def test_glitch_table_unknown_edge_fails():
+    with pytest.raises(KeyError):
+        post.glitch_table({"low_off": (1e-3, 2e-3)}, {"low_off": Glitch(0.0, 0.0, 0.0, 0.0)})
 
 
 def test_wake_glitch_table_in_folder_and_stdout(tmp_path, capsys, monkeypatch):
@@ -252,8 +277,9 @@ def test_wake_glitch_table_in_folder_and_stdout(tmp_path, capsys, monkeypatch):
     assert post.main(["post", "wake"]) == 0
     table = (tmp_path / post.GLITCH_TABLE).read_text().splitlines()
     assert [line.split()[0] for line in table] == ["edge", "wake_high"]
-    peak, low, charge = map(float, table[1].split()[1:])
-    assert (peak, low) == (pytest.approx(24.0), pytest.approx(0.0, abs=1e-4))
+    assert table[1].split()[1:4] == ["1.000", "off", "high"]
+    peak, low, final, charge = map(float, table[1].split()[4:])
+    assert (peak, low, final) == (pytest.approx(24.0), pytest.approx(0.0, abs=1e-4), pytest.approx(1.0, rel=1e-4))
     assert charge == pytest.approx(115.0, rel=0.02)
     out = capsys.readouterr().out
     assert table[1] in out

@@ -10,3 +10,6 @@
 * wake-up logic of cav_bias at rest: without these Newton tries the boosted bias and fails
 .nodeset v(xfix.xtop.xbias.bkc)=0 v(xfix.xtop.xbias.bst)=0 v(xfix.xtop.xbias.bstb)={vdd} v(xfix.xtop.xbias.npb)={vdd}
 .nodeset v(xfix.xtop.xbias.timer)={vdd} v(xfix.xtop.xbias.hold)=0 v(xfix.xtop.xbias.holdb)={vdd}
+* entry timer of cav_bias, expired: ENTRY high and the NAND chains of the decode closed
+.nodeset v(xfix.xtop.xbias.etimer)={vdd} v(xfix.xtop.xbias.eqb)=0 v(xfix.xtop.xbias.entry)={vdd}
+.nodeset v(xfix.xtop.xbias.en1)=0 v(xfix.xtop.xbias.hnr)=0 v(xfix.xtop.xbias.mnr)=0 v(xfix.xtop.xbias.lnr)=0

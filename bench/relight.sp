@@ -3,6 +3,10 @@
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
 .include bench/cav_nodeset.spice
+* The entry timer node of cav_bias is driven only by its 1 nA source, and Newton from the
+* guesses loses it at 1 nA of light. For the operating point alone (.ic without uic) it is
+* held at VDD, its level once the delay is over.
+.ic v(xfix.xtop.xbias.etimer)={vdd}
 
 * Schedule (ms): 0 light, 1 dark, 9 light, 19 end. cavlume/post.py reads the same times.
 VDD vdd 0 {vdd}

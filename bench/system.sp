@@ -3,6 +3,10 @@
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
 .include bench/cav_nodeset.spice
+* The entry timer node of cav_bias is driven only by its 1 nA source, and Newton from the
+* guesses loses it at 1 nA of light. For the operating point alone (.ic without uic) it is
+* held at VDD, its level once the delay is over.
+.ic v(xfix.xtop.xbias.etimer)={vdd}
 
 * Schedule (ms): 0 high, 1 medium with GS1 falling 1 us before GS2 rises, 6 high, 11 low,
 * 16 high, 21 end. cavlume/post.py reads the same times.

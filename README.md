@@ -181,7 +181,7 @@ Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole circuit (system bench) at typical with the bench defaults, and writes the main plot to `doc/img/system_typical.png` |
+| `make sim` | runs the whole circuit at typical with the bench defaults (the wake, system and relight benches side by side into `build/sim/`), and writes the main plot to `doc/img/system_typical.png` |
 | `make test` | runs the Python tests (pytest), draws the core and measures our two rules on it, then runs `signoff run` whole on every configuration in `signoff/` |
 
 Other targets serve the work on the design:
@@ -195,7 +195,7 @@ Other targets serve the work on the design:
 | `make netlists` | regenerates `bench/cav_top_open.spice`, the loops bench's netlist, from `spice/`; a pytest case fails while it is stale |
 | `make nodesets` | regenerates the starting guesses `bench/cav_nodeset.spice` and `bench/cav_nodeset_open.spice` from the op_guess bench at three supplies; run it after a circuit change |
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
-| `make -j2 datasheet` | runs the transfer, step, system and dark benches at typical into `build/datasheet/` (the dark bench with its 30 mismatch samples; 16 to 26 minutes) and draws the datasheet's plots into `doc/img/` |
+| `make -j2 datasheet` | runs the transfer, step, wake and dark benches at typical into `build/datasheet/` (the dark bench with its 30 mismatch samples) and draws the datasheet's plots into `doc/img/` |
 
 `make test` needs the `signoff` sign-off command, which judges what the project built
 over the corners, the mismatch runs and the planted faults; only a last line of

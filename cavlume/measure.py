@@ -176,15 +176,24 @@ def settle_time(t, y, t_step, tol=0.01, final=None):
     if np.any(outside[tail]):
         raise ValueError("y is outside the band in the last 10% of the record; run longer")
 
-    # last exit from the band
-    late = np.nonzero(outside & (t >= t_step))[0]
-    if late.size == 0:
+    after = t >= t_step
+    if not np.any(outside & after):
         raise ValueError("y stays inside the band from t_step on, so no step was seen")
+    return _last_entry(t[after], y[after], final, band) - t_step
+
+
+def _last_entry(t, y, final, band):
+    """Time at which y last enters the band around final; t[0] when it never leaves it."""
+    outside = np.abs(y - final) > band
+    late = np.nonzero(outside)[0]
+    if late.size == 0:
+        return float(t[0])
     k = late[-1]
+    if k == t.size - 1:
+        raise ValueError("y is outside the band at the end of the record")
     above = abs(y[k] - final) - band
     below = abs(y[k + 1] - final) - band
-    t_enter = t[k] + (t[k + 1] - t[k]) * above / (above - below)
-    return float(t_enter - t_step)
+    return float(t[k] + (t[k + 1] - t[k]) * above / (above - below))
 
 
 # records over windows
@@ -264,33 +273,52 @@ class Glitch(NamedTuple):
     low: float
     final: float
     area: float
+    settle: float
 
 
-def glitch(t, y, edge, following, span=LEVEL_SPAN):
-    """Highest and lowest y from an edge to the following event, its final level, and its area above that level.
+def glitch(t, y, edge, following, span=LEVEL_SPAN, tol=0.01, scale=None):
+    """Highest and lowest y from an edge to the following event, its final level, its area above that level,
+    and the time from the edge to within tol of the final level.
 
     The final level is the mean of y over the last `span` before the following event
     (the next edge, or the end of the run). The area is in units of y times seconds:
-    for a current, the charge delivered above the final level.
+    for a current, the charge delivered above the final level. The band is tol times
+    |scale|, by default |final|; the time is NaN when y is still outside it at the
+    following event.
     """
     t, y, edge, following = _edge_span(t, y, edge, following, span, 0.0)
+    tol = _scalar(tol, "tol", positive=True)
     final = settled_level(t, y, following, span, guard=0.0)
+    band = tol * abs(final if scale is None else _scalar(scale, "scale"))
+    if band == 0:
+        raise ValueError("the band around the final level is empty")
     span_t, span_y = window(t, y, edge, following)
 
     # the span from exactly the edge to exactly the following event
     ends = np.interp([edge, following], t, y)
     span_t = np.concatenate([[edge], span_t, [following]])
     span_y = np.concatenate([[ends[0]], span_y, [ends[1]]])
-    return Glitch(float(np.max(span_y)), float(np.min(span_y)), final, area_above(span_t, span_y, final))
+    try:
+        settle = _last_entry(span_t, span_y, final, band) - edge
+    except ValueError:
+        settle = float("nan")
+    return Glitch(float(np.max(span_y)), float(np.min(span_y)), final, area_above(span_t, span_y, final), settle)
 
 
 def worst_glitch(glitches):
-    """Highest peak, lowest low and largest area over edges, each given as (peak, low, final, area)."""
+    """Highest peak, lowest low and largest area over edges, each given as a Glitch.
+
+    The settling time is no part of the worst, and may be NaN.
+    """
     if isinstance(glitches, Mapping):
         glitches = list(glitches.values())
-    table = _array(glitches, "glitches")
-    if table.ndim != 2 or table.shape[1] != len(Glitch._fields):
-        raise ValueError(f"glitches must be (peak, low, final, area) per edge, got shape {table.shape}")
+    try:
+        rows = [tuple(row) for row in glitches]
+    except TypeError:
+        raise ValueError("glitches must be a list of Glitch") from None
+    if not rows or any(len(row) != len(Glitch._fields) for row in rows):
+        raise ValueError(f"glitches must hold {', '.join(Glitch._fields)} per edge")
+    table = _array([row[:4] for row in rows], "glitches")
     return float(np.max(table[:, 0])), float(np.min(table[:, 1])), float(np.max(table[:, 3]))
 
 

@@ -11,7 +11,8 @@ import numpy as np
 
 from cavlume.measure import (GAIN, LEVEL_GUARD, edge_glitch, gain_error_pct, glitch, input_offset_pa,
                              input_referred_error_pa, linearity_pct_fs, low_frequency_gain, phase_margin,
-                             settle_time, tian_loop_gain, window, window_mean, worst_glitch, worst_signed)
+                             settle_time, settled_level, tian_loop_gain, window, window_mean, worst_glitch,
+                             worst_signed)
 from cavlume.waves import read_wrdata
 
 LIGHT_A = 1e-9
@@ -19,7 +20,8 @@ DARK_A = 500e-12
 
 # Event times of bench/wake.sp, bench/system.sp and bench/relight.sp, in seconds. Each
 # deck's PWL sources use the same times.
-WAKE = {"wake": 1e-3, "high": (10.4e-3, 10.9e-3), "edges": {"wake_high": (1e-3, 11e-3)}, "end": 11e-3}
+WAKE = {"wake": 1e-3, "high": (10.4e-3, 10.9e-3), "end": 11.6e-3,
+        "edges": {"wake_high": (1e-3, 11e-3), "high_off": (11e-3, 11.6e-3)}}
 SYSTEM = {
     "starts": {"high": 0.0, "medium": 1e-3, "high_again": 6e-3, "low": 11e-3, "high_last": 16e-3},
     "modes": {"high": (0.4e-3, 0.9e-3), "medium": (5.4e-3, 5.9e-3), "low": (15.4e-3, 15.9e-3)},
@@ -84,47 +86,58 @@ GLITCH_TABLE = "glitch_table.txt"
 
 # mode left and mode entered at each GS edge of the wake and system benches
 EDGE_MODES = {"wake_high": ("off", "high"), "high_medium": ("high", "medium"), "medium_high": ("medium", "high"),
-              "high_low": ("high", "low"), "low_high": ("low", "high")}
+              "high_low": ("high", "low"), "low_high": ("low", "high"), "high_off": ("high", "off")}
+
+
+def _ms(seconds):
+    return "unsettled" if np.isnan(seconds) else f"{1e3 * seconds:.4f}"
 
 
 def glitch_table(edges, glitches):
-    """Text table of each edge: its time, the modes, peak and lowest IOUT, final IOUT and the charge above it.
+    """Text table of each edge: its time, the modes, peak, lowest and final IOUT, the charge above it and
+    the time to 1%.
 
     edges maps each edge's name to (time, following event) in s, glitches to its Glitch.
     No line holds "=", so none reads as a figure.
     """
     lines = [f"{'edge':<13}{'at (ms)':>8}  {'from':<7}{'to':<7}{'peak (uA)':>11}{'lowest (uA)':>13}"
-             f"{'final (uA)':>12}{'charge (pC)':>13}"]
+             f"{'final (uA)':>12}{'charge (pC)':>13}{'to 1% (ms)':>12}"]
     for name, (edge, _) in edges.items():
         entered_from, entered = EDGE_MODES[name]
-        peak, low, final, charge = glitches[name]
+        peak, low, final, charge, settle = glitches[name]
         lines.append(f"{name:<13}{1e3 * edge:>8.3f}  {entered_from:<7}{entered:<7}{1e6 * peak:>11.4f}"
-                     f"{1e6 * low:>13.4f}{1e6 * final:>12.4f}{1e12 * charge:>13.4f}")
+                     f"{1e6 * low:>13.4f}{1e6 * final:>12.4f}{1e12 * charge:>13.4f}{_ms(settle):>12}")
     return "\n".join(lines) + "\n"
 
 
-def _glitch_figures(folder, t, iout, edges):
-    """Excursion, peak, lowest IOUT and charge above the final level of each edge, and the worst of each.
+def _edge_glitches(folder, t, iout, edges):
+    """Glitch of each edge, with its figures; the table goes to GLITCH_TABLE in folder and to stdout.
 
-    The table of the edges goes to GLITCH_TABLE in folder and to stdout as well.
+    Into power-down the final level is near zero, so the time to 1% is taken against the
+    level before the edge instead.
     """
     figures, glitches = {}, {}
     for name, (edge, following) in edges.items():
-        figures[f"glitch_{name}_na"] = 1e9 * edge_glitch(t, iout, edge, following)
-        glitches[name] = glitch(t, iout, edge, following)
+        scale = settled_level(t, iout, edge, guard=0.0) if EDGE_MODES[name][1] == "off" else None
+        glitches[name] = glitch(t, iout, edge, following, scale=scale)
         figures[f"glitch_peak_{name}_ua"] = 1e6 * glitches[name].peak
         figures[f"glitch_low_{name}_ua"] = 1e6 * glitches[name].low
         figures[f"glitch_final_{name}_ua"] = 1e6 * glitches[name].final
         figures[f"glitch_charge_{name}_pc"] = 1e12 * glitches[name].area
-    peak, low, charge = worst_glitch(glitches)
-    figures["glitch_max_na"] = max(figures[f"glitch_{name}_na"] for name in edges)
-    figures["glitch_peak_ua"] = 1e6 * peak
-    figures["glitch_low_ua"] = 1e6 * low
-    figures["glitch_charge_pc"] = 1e12 * charge
 
     table = glitch_table(edges, glitches)
     (folder / GLITCH_TABLE).write_text(table)
     print(table, end="")
+    return figures, glitches
+
+
+def _worst_glitch_figures(t, iout, edges, glitches):
+    """Worst peak, lowest IOUT and charge over edges, and the largest excursion beyond the levels around each."""
+    excursions = [1e9 * edge_glitch(t, iout, *edges[name]) for name in edges]
+    peak, low, charge = worst_glitch([glitches[name] for name in edges])
+    figures = {f"glitch_{name}_na": excursion for name, excursion in zip(edges, excursions)}
+    figures.update({"glitch_max_na": max(excursions), "glitch_peak_ua": 1e6 * peak, "glitch_low_ua": 1e6 * low,
+                    "glitch_charge_pc": 1e12 * charge})
     return figures
 
 
@@ -137,7 +150,14 @@ def wake(folder):
         "error_high_pa": input_referred_error_pa(window_mean(t, iout, *WAKE["high"]), GAIN["high"], LIGHT_A),
         "cathode_min_v": _cathode_min(data),
     }
-    figures.update(_glitch_figures(folder, t, iout, WAKE["edges"]))
+
+    # the wake-up edge, and the entry into power-down after the reading
+    edge_figures, glitches = _edge_glitches(folder, t, iout, WAKE["edges"])
+    figures.update(edge_figures)
+    figures.update(_worst_glitch_figures(t, iout, {"wake_high": WAKE["edges"]["wake_high"]}, glitches))
+    off = glitches["high_off"]
+    figures.update({"pd_glitch_peak_ua": 1e6 * off.peak, "pd_glitch_low_ua": 1e6 * off.low,
+                    "pd_glitch_charge_pc": 1e12 * off.area})
     return figures
 
 
@@ -156,7 +176,9 @@ def system(folder):
         span_t, span_i = window(t, iout, edge - LEVEL_GUARD, following - LEVEL_GUARD)
         figures[f"mode_settle_{name}_ms"] = 1e3 * settle_time(span_t, span_i, edge)
     figures["mode_settle_max_ms"] = max(figures[f"mode_settle_{name}_ms"] for name in SYSTEM["edges"])
-    figures.update(_glitch_figures(folder, t, iout, SYSTEM["edges"]))
+    edge_figures, glitches = _edge_glitches(folder, t, iout, SYSTEM["edges"])
+    figures.update(edge_figures)
+    figures.update(_worst_glitch_figures(t, iout, SYSTEM["edges"], glitches))
 
     # the tight rerun covers the first high-gain reading
     tight = read_wrdata(folder / "system_tight.txt", ["iout"])

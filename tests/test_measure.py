@@ -264,16 +264,18 @@ def _pulse(height, width, before=2e-6, after=1e-6, delay=5e-6):
 @pytest.mark.parametrize("height, width", [(24e-6, 5e-6), (12e-6, 5e-6), (24e-6, 2.5e-6)])
 def test_glitch_rectangular_pulse(height, width):
     t, y = _pulse(height, width)
-    peak, low, final, charge = glitch(t, y, EDGE, FOLLOWING)
+    peak, low, final, charge, settle = glitch(t, y, EDGE, FOLLOWING)
     assert charge == pytest.approx((height - 1e-6) * width, rel=1e-3)
     assert peak == pytest.approx(height, rel=1e-9)
     assert low == pytest.approx(1e-6, rel=1e-9)
     assert final == pytest.approx(1e-6, rel=1e-9)
+    # back inside 1% where the pulse ends, 5 us after the edge plus its width
+    assert settle == pytest.approx(5e-6 + width, rel=1e-6)
 
 
 def test_glitch_pulse_below_final_has_no_charge():
     t, y = _pulse(0.2e-6, 50e-6)
-    peak, low, _, charge = glitch(t, y, EDGE, FOLLOWING)
+    peak, low, _, charge, _ = glitch(t, y, EDGE, FOLLOWING)
     assert charge == 0.0
     assert low == pytest.approx(0.2e-6)
     assert peak == pytest.approx(1e-6)
@@ -282,7 +284,7 @@ def test_glitch_pulse_below_final_has_no_charge():
 def test_glitch_level_before_the_edge_does_not_count():
     # a high level before the edge is no glitch of this edge
     t, y = _pulse(1e-6, 1e-6, before=30e-6)
-    peak, _, _, charge = glitch(t, y, EDGE, FOLLOWING)
+    peak, _, _, charge, _ = glitch(t, y, EDGE, FOLLOWING)
     assert charge == pytest.approx(0.0, abs=1e-20)
     assert peak == pytest.approx(1e-6)
 
@@ -296,6 +298,34 @@ def test_glitch_final_level_is_the_last_span_before_the_following_event():
     assert result.area == pytest.approx(3.9e-6 * 10e-6 + 0.4e-6 * 0.1e-3, rel=1e-2)
     # the settling level of edge_glitch stops 0.1 ms short of the event
     assert settled_level(t, y, FOLLOWING) == pytest.approx(1e-6)
+
+
+def _exponential(start, final, tau=0.1e-3):
+    t = np.linspace(0, FOLLOWING, 60001)
+    y = np.where(t <= EDGE, start, final + (start - final) * np.exp(-(t - EDGE) / tau))
+    return t, y
+
+
+@pytest.mark.parametrize("tol", [0.01, 0.02])
+def test_glitch_time_to_band_first_order(tol):
+    t, y = _exponential(0.0, 1e-6)
+    assert glitch(t, y, EDGE, FOLLOWING, tol=tol).settle == pytest.approx(0.1e-3 * np.log(1 / tol), rel=1e-3)
+
+
+def test_glitch_time_to_band_against_a_scale():
+    # into zero: 1% of the level before, not of the final level
+    t, y = _exponential(1e-6, 0.0, tau=50e-6)
+    result = glitch(t, y, EDGE, FOLLOWING, scale=1e-6)
+    assert result.settle == pytest.approx(50e-6 * np.log(100), rel=1e-3)
+    assert result.final == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(ValueError):
+        glitch(t, np.where(t <= EDGE, 1e-6, 0.0), EDGE, FOLLOWING)
+
+
+def test_glitch_unsettled_at_the_following_event():
+    t = np.linspace(0, FOLLOWING, 6001)
+    y = np.where(t <= EDGE, 0.0, t - EDGE)
+    assert np.isnan(glitch(t, y, EDGE, FOLLOWING).settle)
 
 
 def test_area_above_crossing_triangles():
@@ -329,23 +359,23 @@ def test_glitch_garbled_record_fails(change):
 
 
 @pytest.mark.parametrize("glitches", [
-    [(24e-6, 0.0, 1e-6, 120e-12), (1.4e-6, -1e-9, 1e-8, 2e-12)],
-    [(1.4e-6, -1e-9, 1e-8, 2e-12), (24e-6, 0.0, 1e-6, 120e-12)],
-    {"wake": (24e-6, 0.0, 1e-6, 120e-12), "change": (1.4e-6, -1e-9, 1e-8, 2e-12)},
+    [(24e-6, 0.0, 1e-6, 120e-12, 5e-3), (1.4e-6, -1e-9, 1e-8, 2e-12, float("nan"))],
+    [(1.4e-6, -1e-9, 1e-8, 2e-12, float("nan")), (24e-6, 0.0, 1e-6, 120e-12, 5e-3)],
+    {"wake": (24e-6, 0.0, 1e-6, 120e-12, 5e-3), "change": (1.4e-6, -1e-9, 1e-8, 2e-12, 1e-4)},
 ])
 def test_worst_glitch_either_order(glitches):
     assert worst_glitch(glitches) == (24e-6, -1e-9, 120e-12)
 
 
-@pytest.mark.parametrize("first, second", [((2.0, 0.5, 9.0, 1.0), (1.0, -0.5, 0.0, 3.0)),
-                                           ((1.0, -0.5, 0.0, 3.0), (2.0, 0.5, 9.0, 1.0))])
+@pytest.mark.parametrize("first, second", [((2.0, 0.5, 9.0, 1.0, 9.0), (1.0, -0.5, 0.0, 3.0, 0.0)),
+                                           ((1.0, -0.5, 0.0, 3.0, 0.0), (2.0, 0.5, 9.0, 1.0, 9.0))])
 def test_worst_glitch_takes_each_figure_from_its_own_edge(first, second):
-    # the final level is no figure of its own: the largest one (9) is never reported
+    # the final level and the time are no figures of their own: the largest (9) is never reported
     assert worst_glitch([first, second]) == (2.0, -0.5, 3.0)
 
 
-@pytest.mark.parametrize("glitches", [[], [(1.0, 0.0, 0.5)], [(1.0, 0.0, 0.5, float("nan"))],
-                                      [("a", "b", "c", "d")]])
+@pytest.mark.parametrize("glitches", [[], [(1.0, 0.0, 0.5, 0.1)], [(1.0, 0.0, 0.5, float("nan"), 0.1)],
+                                      [("a", "b", "c", "d", "e")], [1.0, 2.0], None])
 def test_worst_glitch_bad_input_fails(glitches):
     with pytest.raises(ValueError):
         worst_glitch(glitches)

@@ -173,12 +173,13 @@ def test_system_glitch_table_has_every_mode_edge(tmp_path, capsys):
     assert list(rows) == list(post.SYSTEM["edges"])
     assert rows["high_low"][:3] == ["11.000", "high", "low"]
     assert rows["low_high"][:3] == ["16.000", "low", "high"]
-    peak, low, final, charge = map(float, rows["high_low"][3:])
+    peak, low, final, charge, settle = map(float, rows["high_low"][3:])
     # the peak is the 1 uA of high gain at the edge itself
     assert (peak, final) == (pytest.approx(1.0, rel=1e-4), pytest.approx(0.01, rel=1e-3))
     assert low == pytest.approx(0.0, abs=1e-4)
     assert charge == pytest.approx(10.0, rel=0.02)
-    assert float(rows["low_high"][-1]) == pytest.approx(0.0, abs=1e-3)
+    assert settle == pytest.approx(1e3 * 0.2e-3 * np.log(100), rel=0.01)
+    assert float(rows["low_high"][-2]) == pytest.approx(0.0, abs=1e-3)
     assert "high_low" in capsys.readouterr().out
 
 
@@ -221,17 +222,26 @@ def test_system_missing_tight_rerun_fails(tmp_path):
         post.system(tmp_path)
 
 
-def _wake_folder(folder, tau=0.2e-3, peak=None, error_pa=0.0):
-    """Power-down until the wake edge, then a first-order rise; peak = (height in A, width in s) after the edge."""
-    t = np.linspace(0, post.WAKE["end"], 22001)
-    after = t >= post.WAKE["wake"]
+def _wake_folder(folder, tau=0.2e-3, peak=None, error_pa=0.0, tau_off=20e-6, pd_peak=None, pd_dip=None):
+    """Power-down until the wake edge, then a first-order rise, and a first-order fall into power-down.
+
+    peak, pd_peak and pd_dip = (level in A, width in s) hold IOUT at that level for that long just
+    after the wake edge, after the power-down edge, and 50 us after the power-down edge.
+    """
+    # 0.5 us points, so that both edges fall on points
+    t = np.linspace(0, post.WAKE["end"], 23201)
+    wake, off = (post.WAKE["edges"][name][0] for name in ("wake_high", "high_off"))
+    awake = (t >= wake) & (t <= off)
     iout = np.zeros_like(t)
-    iout[after] = _level("high", error_pa) * (1 - np.exp(-(t[after] - post.WAKE["wake"]) / tau))
-    if peak is not None:
-        height, width = peak
-        iout[(t > post.WAKE["wake"]) & (t <= post.WAKE["wake"] + width)] = height
-    cathode = np.where(after, 1.0, -0.01)
-    _write(folder / "wake_tran.txt", t, iout, cathode, cathode, np.where(after, 0.0, 3.3))
+    iout[awake] = _level("high", error_pa) * (1 - np.exp(-(t[awake] - wake) / tau))
+    after = t > off
+    iout[after] = iout[awake][-1] * np.exp(-(t[after] - off) / tau_off)
+    for pulse, start in [(peak, wake), (pd_peak, off), (pd_dip, off + 50e-6)]:
+        if pulse is not None:
+            level, width = pulse
+            iout[(t > start) & (t <= start + width)] = level
+    cathode = np.where(awake, 1.0, -0.01)
+    _write(folder / "wake_tran.txt", t, iout, cathode, cathode, np.where(awake, 0.0, 3.3))
 
 
 def test_wake_time_and_reading(tmp_path):
@@ -254,21 +264,56 @@ def test_wake_glitch_known(tmp_path):
 
 
 def test_glitch_table_rows():
-    edges = {"wake_high": (1e-3, 11e-3), "high_low": (11e-3, 16e-3)}
-    glitches = {"high_low": Glitch(1.5e-6, -2e-9, 0.01e-6, 3.25e-12), "wake_high": Glitch(24e-6, 0.0, 1e-6, 115e-12)}
+    edges = {"wake_high": (1e-3, 11e-3), "high_low": (11e-3, 16e-3), "high_off": (16e-3, 16.6e-3)}
+    glitches = {"high_off": Glitch(1e-6, -3e-9, 1e-12, 0.0, float("nan")),
+                "high_low": Glitch(1.5e-6, -2e-9, 0.01e-6, 3.25e-12, 0.75e-3),
+                "wake_high": Glitch(24e-6, 0.0, 1e-6, 115e-12, 5.5e-3)}
     lines = post.glitch_table(edges, glitches).splitlines()
     assert lines[0].split() == ["edge", "at", "(ms)", "from", "to", "peak", "(uA)", "lowest", "(uA)",
-                                "final", "(uA)", "charge", "(pC)"]
+                                "final", "(uA)", "charge", "(pC)", "to", "1%", "(ms)"]
     # in the order of the edges, whatever the order of the glitches
-    assert lines[1].split() == ["wake_high", "1.000", "off", "high", "24.0000", "0.0000", "1.0000", "115.0000"]
-    assert lines[2].split() == ["high_low", "11.000", "high", "low", "1.5000", "-0.0020", "0.0100", "3.2500"]
+    assert lines[1].split() == ["wake_high", "1.000", "off", "high", "24.0000", "0.0000", "1.0000", "115.0000",
+                                "5.5000"]
+    assert lines[2].split() == ["high_low", "11.000", "high", "low", "1.5000", "-0.0020", "0.0100", "3.2500",
+                                "0.7500"]
+    assert lines[3].split() == ["high_off", "16.000", "high", "off", "1.0000", "-0.0030", "0.0000", "0.0000",
+                                "unsettled"]
     # no row reads as a figure
     assert all("=" not in line for line in lines)
 
 
 def test_glitch_table_unknown_edge_fails():
     with pytest.raises(KeyError):
-        post.glitch_table({"low_off": (1e-3, 2e-3)}, {"low_off": Glitch(0.0, 0.0, 0.0, 0.0)})
+        post.glitch_table({"low_off": (1e-3, 2e-3)}, {"low_off": Glitch(0.0, 0.0, 0.0, 0.0, 0.0)})
+
+
+@pytest.mark.parametrize("wake_peak, pd_peak", [(24e-6, 12e-6), (5e-6, 12e-6)])
+def test_wake_power_down_glitch_apart_from_the_wake_up(tmp_path, wake_peak, pd_peak):
+    # a 2 us spike as PD asserts, and 5 nA below zero for 10 us 50 us later
+    _wake_folder(tmp_path, peak=(wake_peak, 5e-6), tau_off=2e-6, pd_peak=(pd_peak, 2e-6), pd_dip=(-5e-9, 10e-6))
+    figures = post.wake(tmp_path)
+    assert figures["pd_glitch_peak_ua"] == pytest.approx(1e6 * pd_peak, rel=1e-9)
+    assert figures["pd_glitch_low_ua"] == pytest.approx(-0.005, rel=1e-6)
+    assert figures["glitch_peak_ua"] == pytest.approx(1e6 * wake_peak, rel=1e-9)
+    assert figures["glitch_low_ua"] == pytest.approx(0.0, abs=1e-9)
+    # the final level in power-down is zero, so all of the spike counts, and the fall after it
+    assert figures["pd_glitch_charge_pc"] == pytest.approx(1e12 * (pd_peak + 1e-6 * np.exp(-1)) * 2e-6, rel=0.02)
+
+
+def test_wake_power_down_time_to_one_percent_of_the_level_before(tmp_path):
+    _wake_folder(tmp_path, tau_off=10e-6)
+    post.wake(tmp_path)
+    row = (tmp_path / post.GLITCH_TABLE).read_text().splitlines()[2].split()
+    assert row[:4] == ["high_off", "11.000", "high", "off"]
+    assert float(row[-1]) == pytest.approx(1e3 * 10e-6 * np.log(100), rel=0.01)
+
+
+def test_wake_record_ending_before_power_down_is_over_fails(tmp_path):
+    _wake_folder(tmp_path)
+    data = np.loadtxt(tmp_path / "wake_tran.txt")
+    np.savetxt(tmp_path / "wake_tran.txt", data[data[:, 0] <= 11.5e-3], fmt="%.10e")
+    with pytest.raises(ValueError, match="does not cover"):
+        post.wake(tmp_path)
 
 
 def test_wake_glitch_table_in_folder_and_stdout(tmp_path, capsys, monkeypatch):
@@ -276,11 +321,12 @@ def test_wake_glitch_table_in_folder_and_stdout(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "wake"]) == 0
     table = (tmp_path / post.GLITCH_TABLE).read_text().splitlines()
-    assert [line.split()[0] for line in table] == ["edge", "wake_high"]
+    assert [line.split()[0] for line in table] == ["edge", "wake_high", "high_off"]
     assert table[1].split()[1:4] == ["1.000", "off", "high"]
-    peak, low, final, charge = map(float, table[1].split()[4:])
+    peak, low, final, charge, settle = map(float, table[1].split()[4:])
     assert (peak, low, final) == (pytest.approx(24.0), pytest.approx(0.0, abs=1e-4), pytest.approx(1.0, rel=1e-4))
     assert charge == pytest.approx(115.0, rel=0.02)
+    assert settle == pytest.approx(1e3 * 0.2e-3 * np.log(100), rel=0.01)
     out = capsys.readouterr().out
     assert table[1] in out
     assert "glitch_charge_pc = " in out

@@ -18,12 +18,13 @@ from cavlume.sheet import core_netlist  # noqa: E402
 from cavlume.waves import read_wrdata  # noqa: E402
 
 STARTS = SYSTEM["starts"]
+OFF = WAKE["edges"]["high_off"][0]
 
 # per bench: its record, its vectors, the gain of each span (None in power-down) and the labels
 PANELS = {
     "wake": ("wake_tran.txt", ["iout", "kl", "kd", "pd"],
-             [(0, WAKE["wake"], None), (WAKE["wake"], WAKE["end"], 1000.0)],
-             [("off", 0.0), ("high", WAKE["wake"])]),
+             [(0, WAKE["wake"], None), (WAKE["wake"], OFF, 1000.0), (OFF, WAKE["end"], None)],
+             [("off", 0.0), ("high", WAKE["wake"]), ("off", OFF)]),
     "system": ("system_tran.txt", ["iout", "kl", "kd", "pd"],
                [(STARTS["high"], STARTS["medium"], 1000.0), (STARTS["medium"], STARTS["high_again"], 100.0),
                 (STARTS["high_again"], STARTS["low"], 1000.0), (STARTS["low"], STARTS["high_last"], 10.0),

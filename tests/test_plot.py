@@ -1,6 +1,7 @@
 """Main plot from synthetic runs of the wake, system and relight benches."""
 
 import numpy as np
+import pytest
 
 from cavlume import plot, post
 
@@ -56,3 +57,11 @@ def test_plot_title_names_the_core_netlist(tmp_path):
     paths = {bench: plot.find_run(tmp_path / "run", bench) for bench in plot.PANELS}
     assert plot.title(tmp_path / "run", paths) == "Cavlume at 1 nA of light, typical, extracted core"
     assert plot.title(tmp_path, paths) == "Cavlume at 1 nA of light, typical, extracted core"
+
+
+def test_referred_output_blank_in_power_down():
+    t = np.array([0.5e-3, 2e-3, 11.3e-3])
+    spans = plot.PANELS["wake"][2]
+    result = plot.referred({"x": t, "iout": np.array([1e-9, 1e-6, 2e-9])}, spans)
+    assert np.isnan(result[0]) and np.isnan(result[2])
+    assert result[1] == pytest.approx(1e-9, rel=1e-12)

@@ -291,6 +291,38 @@ slow_cold by hand, and 644 to 753 s per corner in the CI run of 7a0f467, which t
 slow_hot and fast_hot (10.3 and 13.9 pA; 1.6 and 1.7 mV). The bench runs with schematic
 blocks around the extracted core throughout.
 
+We then split the whole-circuit run into three benches that CI runs side by side. The wake
+bench starts in power-down, wakes into high gain at 1 ms, takes the function_after_wake
+reading and goes back to 00 at 11 ms (11.6 ms in all). The system bench starts from an
+operating point in high gain and runs the mode changes (high, medium, high, low, high;
+21 ms), with the tight rerun kept to its first millisecond. The relight bench goes from
+1 nA into the dark and back in high gain (19 ms). Run one at a time with ``signoff sim``
+at typical on the extracted core, they took 180 s, 147 s and 31 s of CPU time.
+
+Glitches at the GS edges
+------------------------
+The wake and system benches print a table of each GS edge: the modes, the highest, lowest
+and final IOUT, the charge above the final value and the time to 1 % (into power-down, 1 %
+of the level before the edge, since the final level is near zero). The post also writes it
+to ``glitch_table.txt`` in the run folder. At typical on the extracted core:
+
+===========  =======  ======  ======  =========  ===========  ==========  ===========  ===========
+Edge         At (ms)  From    To      Peak (uA)  Lowest (uA)  Final (uA)  Charge (pC)  To 1 % (ms)
+===========  =======  ======  ======  =========  ===========  ==========  ===========  ===========
+wake_high    1        off     high    1.613      -0.075       1.001       0.48         6.06
+high_off     11       high    off     24.00      -0.201       0.000       2.73         0.010
+high_medium  1        high    medium  1.697      0.007        0.100       1.65         0.49
+medium_high  6        medium  high    1.000      -0.00002     1.000       0.001        1.58
+high_low     11       high    low     2.314      0.0003       0.010       2.65         0.68
+low_high     16       low     high    1.000      -0.0035      1.000       0.001        1.58
+===========  =======  ======  ======  =========  ===========  ==========  ===========  ===========
+
+The first two rows are from the wake bench, the others from the system bench. IOUT dips
+75 nA below zero while GS1 rises at wake-up, 3.5 nA at the low to high change and 17 pA at
+the medium to high change. About 10 us after GS goes to 00, as PD asserts, IOUT runs to
+24 uA (the load's compliance) for a few microseconds and then 0.2 uA below zero. So
+wake_glitch_low, mode_glitch_low, pd_glitch_peak and pd_glitch_low are missed at typical.
+
 Crossings of the ranges
 -----------------------
 ``make -j4 crossings`` runs each block's shortest bench once at the crossings that the

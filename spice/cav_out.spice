@@ -5,10 +5,13 @@
 * The header runs as a diode with at least 50 nA through it, so the rail sits 0.3 V or
 * more under VDD at every corner. Idle gates are parked at VDD, above the rail, which
 * holds the 110 idle units off without a device between them and IOUT.
+* The gate lines face the rail through up to 300 pF of gate oxide. The rail is therefore
+* left where it is in power-down, held up by the leakage of the open header: pulled to VSS,
+* it kicked every line at VDD to 2 V above VDD at wake-up, and discharged the array into
+* IOUT (24 uA) when PD asserted.
 XMRD VDDA HG VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; 0.3 V at 50 nA (fast_hot), 0.8 V at 20 uA (slow_cold)
 XMRS HG PD VDDA VDD sg13_hv_pmos w=2u l=0.5u ; closes the diode while awake
 XMRU HG PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ; opens the header in power-down
-XMRZ VDDA PD VSS VSS sg13_hv_nmos w=1u l=1u ; rail to VSS in power-down
 * The wells of the array sit on VDDA, about 0.1 mm2 of NWell over the substrate. The kit
 * models no NWell junction, so its capacitance is entered here: without it the rail domain
 * floats on wire loads alone, and each select edge moved it by 0.2 V and IOUT below zero.
@@ -18,7 +21,10 @@ XWVDDA VDDA VSS cparasitic c=7p ; NWell to substrate, about 0.07 fF/um2
 XMB1 VCA VCA VDDA VDDA sg13_hv_pmos w=0.3u l=10u ; W/L 0.03 at 50 nA, 0.88 V (fast_hot) to 1.02 V (slow_cold) under the rail
 XMBN1 VCA IBKA BN1 VSS sg13_hv_nmos w=20u l=10u ; ten IBKA units, 50 nA
 XMBN2 BN1 IBKA VSS VSS sg13_hv_nmos w=20u l=10u ; lower half of the stack
-XMBZ VCA PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; cascode gates to VSS in power-down
+XMBZ VCA PDB VDD VDD sg13_hv_pmos w=0.3u l=40u ; cascode gates to VDD in power-down, slowly
+* Both cascodes are off in power-down, so neither the array nor the input unit can
+* discharge the rail into IOUT or into the clamped IN. The switch is weak so that VCA
+* rises over about 2 us: its step reaches IOUT through the cascode overlap.
 
 * Input unit
 XMAI DAI IN VDDA VDDA sg13_hv_pmos w=50u l=13u ng=5 ; 650 um2 at W/L 3.85, half the drain edge of W/L 15
@@ -32,7 +38,10 @@ XMH SH GH VDDA VDDA sg13_hv_pmos w=5000u l=13u ng=500 ; x100, 100 input units si
 XMM SH GM VDDA VDDA sg13_hv_pmos w=500u l=13u ng=50 ; x10, 10 input units
 XML SH GLS VDDA VDDA sg13_hv_pmos w=50u l=13u ng=5 ; x1, one input unit
 XMOC IOUT VCA SH SH sg13_hv_pmos w=40u l=0.5u ng=4 ; own well, W/L 80 for 10 uA at low V_SG
-XMZS SH PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; shared drain to VSS in power-down
+XMZS SH PD VSS VSS sg13_hv_nmos w=0.3u l=16u ; shared drain to VSS in power-down, slowly
+* The filter sits at the pin and spreads the few femtocoulombs that a select edge couples
+* through the cascode junction: into the bare 100 kOhm load they were a 10 ns dip below zero.
+XCIO IOUT VSS cap_cmim w=26u l=26u ; 1.0 pF output filter, 0.1 us with the load
 
 * Keep-alive return, 500 pA into IN
 * The x10 stage carries ten times the 50 pA keep-alive; this copy supplies it, so the

@@ -304,24 +304,87 @@ Glitches at the GS edges
 The wake and system benches print a table of each GS edge: the modes, the highest, lowest
 and final IOUT, the charge above the final value and the time to 1 % (into power-down, 1 %
 of the level before the edge, since the final level is near zero). The post also writes it
-to ``glitch_table.txt`` in the run folder. At typical on the extracted core:
+to ``glitch_table.txt`` in the run folder. At typical on the extracted core (``signoff
+sim`` of the wake and system benches at 57ee2b0):
 
 ===========  =======  ======  ======  =========  ===========  ==========  ===========  ===========
 Edge         At (ms)  From    To      Peak (uA)  Lowest (uA)  Final (uA)  Charge (pC)  To 1 % (ms)
 ===========  =======  ======  ======  =========  ===========  ==========  ===========  ===========
-wake_high    1        off     high    1.613      -0.075       1.001       0.48         6.06
-high_off     11       high    off     24.00      -0.201       0.000       2.73         0.010
-high_medium  1        high    medium  1.697      0.007        0.100       1.65         0.49
-medium_high  6        medium  high    1.000      -0.00002     1.000       0.001        1.58
-high_low     11       high    low     2.314      0.0003       0.010       2.65         0.68
-low_high     16       low     high    1.000      -0.0035      1.000       0.001        1.58
+wake_high    1        off     high    1.002      -0.0088      1.001       0.47         6.06
+high_off     11       high    off     2.735      -0.00024     0.000       2.69         0.011
+high_medium  1        high    medium  1.389      0.0073       0.100       1.74         0.49
+medium_high  6        medium  high    1.000      -0.000017    1.000       0.0006       1.58
+high_low     11       high    low     1.908      0.0003       0.010       2.75         0.68
+low_high     16       low     high    1.000      -0.000016    1.000       0.0006       1.58
 ===========  =======  ======  ======  =========  ===========  ==========  ===========  ===========
 
-The first two rows are from the wake bench, the others from the system bench. IOUT dips
-75 nA below zero while GS1 rises at wake-up, 3.5 nA at the low to high change and 17 pA at
-the medium to high change. About 10 us after GS goes to 00, as PD asserts, IOUT runs to
-24 uA (the load's compliance) for a few microseconds and then 0.2 uA below zero. So
-wake_glitch_low, mode_glitch_low, pd_glitch_peak and pd_glitch_low are missed at typical.
+The first two rows are from the wake bench, the others from the system bench. Before the
+mends below, the same table read 24 uA and -0.20 uA into power-down, -75 nA at wake-up
+and -3.5 nA from low to high gain. What is left below zero comes from charge coupled into
+IOUT while no segment carries current: at the end of the entry delay the select edges give
+-8.8 nA for a few nanoseconds before the entering x100 segment lifts IOUT; on a change
+into high gain the shared drain falls slowly while the x100 line is driven down (-17 pA);
+and into power-down the cascode gate rises to VDD (-0.24 nA). The peak and charge rows
+hold at every edge; the three rows of the lowest IOUT are listed in signoff/pending.
+
+Stall at the end of the entry delay
+-----------------------------------
+With the entry delay built, a wake-up into high gain at typical stopped with "timestep too
+small" at 4.195 ms, on node ``hn`` of the cav_bias decode, the moment the entry timer's
+Schmitt trigger flipped; with trapezoidal integration it stopped at 1.697 ms on GS2 at the
+end of the hold window. The decode and Schmitt nets carried no capacitance of their own,
+so each flip was a step of a node with only gate overlap on it. The schematics now carry
+estimated wire loads on every logic net of cav_bias and cav_out (5 fF) and on the GS pins
+(20 fF), as the specification asks of every schematic. The same wake-up then ran to its
+end (15 ms, 3 min 39 s of CPU at typical), and no bench has stopped early since.
+
+Entry buffer running while awake
+--------------------------------
+To stop the buffer's tail from stepping the rail at each mode change we tried running it
+whenever the IP is awake. The operating point at 1 nA then failed (Newton) at typical and
+slow_cold, since the buffer's idle output has no defined level with no line attached. The
+buffer is again enabled only inside an entry window (EN, a NAND of the three window
+complements), and the rail steps are handled at the rail itself (next entry).
+
+Array rail on wire loads alone
+------------------------------
+Each select edge moved the whole rail domain (VDDA, SH, the array input and the selected
+line) by up to 0.24 V, and IOUT went 0.13 uA below zero for about 10 ns at each entry into
+high gain: SH reaches IOUT through the shared cascode. The rail carried only wire loads,
+while the array's wells sit on it. The kit models no NWell junction, so the well's
+capacitance to the substrate (about 0.1 mm2 at 0.07 fF/um2, 7 pF) is now entered by hand
+on VDDA; the dip fell to 3.4 nA.
+
+Rail pulled to VSS in power-down
+--------------------------------
+With the rail at VSS in power-down and the idle lines at VDD, two things happened on the
+transistors at typical. At wake-up the header brought the rail up in a few nanoseconds and
+its 300 pF of gate oxide kicked every idle line to 5.3 V, 2 V above VDD, for about 20 us
+(an oxide stress on the idle pull-ups), while IOUT spiked to 1.6 uA and dipped 75 nA
+below zero. About 10 us after GS went to 00, PD pulled the cascode gates to VSS while the
+rail, lifted 0.15 V above VDD by the released x100 line, was discharged through the array
+and the shared cascode: IOUT ran to 24 uA, the load's compliance, and then 0.2 uA below
+zero. We tried, in order: a slow rail ramp (a long header switch against 2 pF) with the
+lines pulled to VSS in power-down, which cost the operating point at every corner, since
+Newton did not converge with any PD-gated device on the lines; then the rail left up in
+power-down with the shared drain free, which lost the operating point at 1 nA; then the
+rail left up with the cascode gates free, where the input cascode discharged the rail
+into the clamped array input at PD and IOUT reached 3.9 uA. The rail now stays up in
+power-down, held by the open header's leakage; both cascode gates go to VDD through a
+weak switch (VCA rises over about 2 us), so neither the array nor the input unit can
+discharge the rail; the shared drain goes to VSS through a long device. The lines no
+longer leave VDD at wake-up (3.36 V at most), and the edge into power-down peaks at
+2.7 uA (2.7 pC), from the shared drain as it empties. The power-down current at fast_hot
+is 2.9 nA (``power``, schematic).
+
+Output filter
+-------------
+A select edge moves SH by a few millivolts in a few nanoseconds, and IOUT sees it through
+the shared cascode. Into the bare 100 kOhm load, with 50 fF of wire on the pin, that was a
+10 ns dip to 3.4 nA below zero at the change from low to high gain, where the departing
+segment carries only 10 nA. A 1 pF MIM capacitor on IOUT inside cav_out (0.1 us with the
+load, against 1 ms of settling) spreads that charge, and the lowest IOUT at that change is
+now -16 pA, from the slow fall of SH while the entering x100 line is driven down.
 
 Crossings of the ranges
 -----------------------

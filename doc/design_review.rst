@@ -6,7 +6,9 @@ worked concrete cases through it (headroom, range, stability and start-up at the
 corner, mode sequences, the CPU time of the longest run) and reported only faults that
 they could show. A second reading added cases N1 and N2. The first transistor cut was
 then measured at every corner, and R13 to R16 are the faults that drove the revision of
-the plan; R17 to R19 came from one fresh reading of the revised plan. The table keeps each finding,
+the plan; R17 to R19 came from one fresh reading of the revised plan. R20 to R33 came from
+a review of the built design and a reading of the plan's second revision; the table holds
+those that the design answers so far (R20, R21, R24, R28 and R29). The table keeps each finding,
 its fix in this design, and the run or test that covers it. Runs are named as
 configuration, bench and corner; the figures themselves are in the README and in
 ``spec/values.csv`` of the run.
@@ -194,3 +196,51 @@ configuration, bench and corner; the figures themselves are in the README and in
        told apart.
      - ``supply`` prints ``bias_shift_pct`` next to ``output_shift_pct``; row
        ``supply_step`` (stretch).
+   * - R20
+     - serious
+     - At wake-up the selected x100 segment started with its gate line at VSS, and IOUT ran
+       to the load's compliance (24 uA at typical, 27 uA at fast_hot, about 120 pC). A
+       mode change moved IOUT by up to 1.4 uA.
+     - No segment is selected before an entry delay after power-down; each entering line is
+       driven to the array input level by the entry buffer before it joins the input; idle
+       lines stay at VDD, the array rail stays up in power-down and both cascodes are held
+       off there; a 1 pF filter at IOUT. IOUT within 0 to 10.5 uA and at most 10 pC above
+       its final value after every edge.
+     - ``wake`` and ``system`` print each edge's peak, lowest IOUT and charge; rows
+       ``wake_glitch_*``, ``mode_glitch_*`` and ``pd_glitch_*`` (the three rows of the
+       lowest IOUT open, a few nA to tens of pA below zero).
+   * - R21
+     - serious
+     - GS2 toggled quickly between high and low gain stopped the transient with "timestep
+       too small" at a decode node of cav_bias or at the photodiode junction; no bench
+       changed modes more than five times.
+     - The logic nets carry their estimated wire loads, which removed the stall at its
+       node (design notes, "Stall at the end of the entry delay"); a seeded pseudo-random
+       mode-change bench runs at every corner, and a run that stops early fails.
+     - ``stress``; rows ``stress_end``, ``stress_pd`` and ``stress_end_error``.
+   * - R24
+     - moderate
+     - The bench photodiode (52 um square, 2 pF) is far smaller than the range implies
+       (about 0.023 mm2, 4 pF as an NWell diode); with 4.8 pF the step bench settled just
+       over 1 ms at typical.
+     - The datasheet states the supported range, 0.5 to 4 pF with pad and wiring; the
+       nominal bench diode stays at 2 pF and the range benches run its ends.
+     - ``step_range`` and ``loops_range``; rows ``settling_4pf`` and
+       ``phase_margin_range``.
+   * - R28
+     - serious
+     - A 10 pF photodiode: the cathode dips 75 mV on a 1 to 10 nA step and the OTA's
+       recovery current is 1.2 to 2.7 % of 10 nA at 1 ms; at the least current the second
+       pole falls to 700 rad/s, 49 deg of margin.
+     - The range is capped at 4 pF with pad and wiring; the datasheet's Photodiode section
+       says why an N+ diode of the top area (about 17 pF) is outside it.
+     - Rows ``settling_4pf`` and ``phase_margin_range`` at every corner.
+   * - R29
+     - serious
+     - A stress sequence ending with a change out of power-down would judge the wake-up
+       (5.6 to 6 ms) against a 5 ms settling figure that the wake-up target already
+       covers.
+     - The sequence's last change goes to a gain mode and is held 10 ms; the output is
+       judged within 1 % at the end and the time to 1 % is printed as a record; the
+       wake-up target stays its own open item.
+     - ``stress``; row ``stress_end_error``, record of the time to 1 %.

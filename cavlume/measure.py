@@ -1,6 +1,7 @@
 """Figures for the Cavlume benches, computed from ngspice vectors."""
 
 from collections.abc import Mapping
+from typing import NamedTuple
 
 import numpy as np
 
@@ -175,15 +176,150 @@ def settle_time(t, y, t_step, tol=0.01, final=None):
     if np.any(outside[tail]):
         raise ValueError("y is outside the band in the last 10% of the record; run longer")
 
-    # last exit from the band
-    late = np.nonzero(outside & (t >= t_step))[0]
-    if late.size == 0:
+    after = t >= t_step
+    if not np.any(outside & after):
         raise ValueError("y stays inside the band from t_step on, so no step was seen")
+    return _last_entry(t[after], y[after], final, band) - t_step
+
+
+def _last_entry(t, y, final, band):
+    """Time at which y last enters the band around final; t[0] when it never leaves it."""
+    outside = np.abs(y - final) > band
+    late = np.nonzero(outside)[0]
+    if late.size == 0:
+        return float(t[0])
     k = late[-1]
+    if k == t.size - 1:
+        raise ValueError("y is outside the band at the end of the record")
     above = abs(y[k] - final) - band
     below = abs(y[k + 1] - final) - band
-    t_enter = t[k] + (t[k + 1] - t[k]) * above / (above - below)
-    return float(t_enter - t_step)
+    return float(t[k] + (t[k + 1] - t[k]) * above / (above - below))
+
+
+# records over windows
+
+def window(t, y, start, stop):
+    """Points of y with start <= t <= stop; fails when the record does not cover the window."""
+    t, y = _time_record(t, y)
+    if t[0] > start or t[-1] < stop:
+        raise ValueError(f"record {t[0]:g}..{t[-1]:g} s does not cover {start:g}..{stop:g} s")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 points between {start:g} and {stop:g} s")
+    return t[inside], y[inside]
+
+
+def window_mean(t, y, start, stop):
+    """Time average of y between start and stop."""
+    t, y = window(t, y, start, stop)
+    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
+
+
+# glitches after an edge
+
+# The level an edge settles to is the mean over LEVEL_SPAN ending LEVEL_GUARD before the
+# next event; the glitch figures read their final level right up to the next event.
+LEVEL_SPAN = 0.5e-3
+LEVEL_GUARD = 0.1e-3
+
+
+def settled_level(t, y, event, span=LEVEL_SPAN, guard=LEVEL_GUARD):
+    """Mean of y over `span` ending `guard` before `event`."""
+    return window_mean(t, y, event - guard - span, event - guard)
+
+
+def area_above(t, y, level):
+    """Integral of max(0, y - level) over the record, exact for y linear between points."""
+    t, y = _time_record(t, y)
+    level = _scalar(level, "level")
+    first, second = y[:-1] - level, y[1:] - level
+    step = np.diff(t)
+    area = np.where((first >= 0) & (second >= 0), 0.5 * (first + second) * step, 0.0)
+
+    # segments that cross the level keep their triangle above it
+    falling = (first > 0) & (second < 0)
+    rising = (first < 0) & (second > 0)
+    area[falling] = 0.5 * first[falling] ** 2 / (first[falling] - second[falling]) * step[falling]
+    area[rising] = 0.5 * second[rising] ** 2 / (second[rising] - first[rising]) * step[rising]
+    return float(np.sum(area))
+
+
+def _edge_span(t, y, edge, following, span, guard):
+    t, y = _time_record(t, y)
+    edge = _scalar(edge, "edge")
+    following = _scalar(following, "following")
+    if following - guard - span <= edge:
+        raise ValueError(f"the level before {following:g} s is read before the edge at {edge:g} s")
+    return t, y, edge, following
+
+
+def edge_glitch(t, y, edge, following, span=LEVEL_SPAN):
+    """Largest excursion of y after an edge beyond the levels before and after it.
+
+    The levels are settled_level before the edge and before the following event; the
+    excursion is taken from the edge to the end of the second span.
+    """
+    t, y, edge, following = _edge_span(t, y, edge, following, span, LEVEL_GUARD)
+    before = settled_level(t, y, edge, span)
+    after = settled_level(t, y, following, span)
+    _, inside = window(t, y, edge, following - LEVEL_GUARD)
+    over = float(np.max(inside)) - max(before, after)
+    under = min(before, after) - float(np.min(inside))
+    return max(over, under, 0.0)
+
+
+class Glitch(NamedTuple):
+    peak: float
+    low: float
+    final: float
+    area: float
+    settle: float
+
+
+def glitch(t, y, edge, following, span=LEVEL_SPAN, tol=0.01, scale=None):
+    """Highest and lowest y from an edge to the following event, its final level, its area above that level,
+    and the time from the edge to within tol of the final level.
+
+    The final level is the mean of y over the last `span` before the following event
+    (the next edge, or the end of the run). The area is in units of y times seconds:
+    for a current, the charge delivered above the final level. The band is tol times
+    |scale|, by default |final|; the time is NaN when y is still outside it at the
+    following event.
+    """
+    t, y, edge, following = _edge_span(t, y, edge, following, span, 0.0)
+    tol = _scalar(tol, "tol", positive=True)
+    final = settled_level(t, y, following, span, guard=0.0)
+    band = tol * abs(final if scale is None else _scalar(scale, "scale"))
+    if band == 0:
+        raise ValueError("the band around the final level is empty")
+    span_t, span_y = window(t, y, edge, following)
+
+    # the span from exactly the edge to exactly the following event
+    ends = np.interp([edge, following], t, y)
+    span_t = np.concatenate([[edge], span_t, [following]])
+    span_y = np.concatenate([[ends[0]], span_y, [ends[1]]])
+    try:
+        settle = _last_entry(span_t, span_y, final, band) - edge
+    except ValueError:
+        settle = float("nan")
+    return Glitch(float(np.max(span_y)), float(np.min(span_y)), final, area_above(span_t, span_y, final), settle)
+
+
+def worst_glitch(glitches):
+    """Highest peak, lowest low and largest area over edges, each given as a Glitch.
+
+    The settling time is no part of the worst, and may be NaN.
+    """
+    if isinstance(glitches, Mapping):
+        glitches = list(glitches.values())
+    try:
+        rows = [tuple(row) for row in glitches]
+    except TypeError:
+        raise ValueError("glitches must be a list of Glitch") from None
+    if not rows or any(len(row) != len(Glitch._fields) for row in rows):
+        raise ValueError(f"glitches must hold {', '.join(Glitch._fields)} per edge")
+    table = _array([row[:4] for row in rows], "glitches")
+    return float(np.max(table[:, 0])), float(np.min(table[:, 1])), float(np.max(table[:, 3]))
 
 
 # loop stability

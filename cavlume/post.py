@@ -11,35 +11,33 @@ from pathlib import Path
 import numpy as np
 
 from cavlume import stress as sequence
-from cavlume.measure import (GAIN, gain_error_pct, input_offset_pa, input_referred_error_pa,
-                             linearity_pct_fs, low_frequency_gain, phase_margin, settle_time,
-                             tian_loop_gain, worst_signed)
+from cavlume.measure import (GAIN, LEVEL_GUARD, edge_glitch, gain_error_pct, glitch, input_offset_pa,
+                             input_referred_error_pa, linearity_pct_fs, low_frequency_gain, phase_margin,
+                             settle_time, settled_level, tian_loop_gain, window, window_mean, worst_glitch,
+                             worst_signed)
 from cavlume.waves import read_wrdata
 
 LIGHT_A = 1e-9
 DARK_A = 500e-12
 
-# Event times of bench/system.sp, in seconds. The deck's PWL sources use the same times.
+# Event times of bench/wake.sp, bench/system.sp and bench/relight.sp, in seconds. Each
+# deck's PWL sources use the same times.
+WAKE = {"wake": 1e-3, "high": (10.4e-3, 10.9e-3), "end": 11.6e-3,
+        "edges": {"wake_high": (1e-3, 11e-3), "high_off": (11e-3, 11.6e-3)}}
 SYSTEM = {
-    "wake": 1e-3,
-    "starts": {"high": 1e-3, "medium": 11e-3, "high_again": 16e-3, "low": 21e-3, "high_last": 26e-3},
-    "modes": {"high": (10.4e-3, 10.9e-3), "medium": (15.4e-3, 15.9e-3), "low": (25.4e-3, 25.9e-3)},
-    "skew": (11e-3, 11.2e-3),
+    "starts": {"high": 0.0, "medium": 1e-3, "high_again": 6e-3, "low": 11e-3, "high_last": 16e-3},
+    "modes": {"high": (0.4e-3, 0.9e-3), "medium": (5.4e-3, 5.9e-3), "low": (15.4e-3, 15.9e-3)},
+    "skew": (1e-3, 1.2e-3),
     # each GS edge and the event after it
     "edges": {
-        "wake_high": (1e-3, 11e-3),
-        "high_medium": (11e-3, 16e-3),
-        "medium_high": (16e-3, 21e-3),
-        "high_low": (21e-3, 26e-3),
-        "low_high": (26e-3, 31e-3),
+        "high_medium": (1e-3, 6e-3),
+        "medium_high": (6e-3, 11e-3),
+        "high_low": (11e-3, 16e-3),
+        "low_high": (16e-3, 21e-3),
     },
-    "dark": 31e-3,
-    "light": 39e-3,
-    "end": 49e-3,
+    "end": 21e-3,
 }
-
-# Level before an edge and after it, averaged over this span ending 0.1 ms before the event.
-LEVEL_SPAN = 0.5e-3
+RELIGHT = {"dark": 1e-3, "light": 9e-3, "end": 19e-3}
 
 # Event times of bench/step.sp, in seconds.
 STEP = {"rise": (2e-3, 6e-3), "fall": (6e-3, 16e-3), "overload_release": (18e-3, 40e-3)}
@@ -66,24 +64,6 @@ TIGHT_LOOPS = ["eq_a", "level_shift"]
 MIN_LOOP_GAIN = 10.0
 
 
-def window(t, y, start, stop):
-    """Points of y with start <= t <= stop; fails when the record does not cover the window."""
-    t = np.asarray(t, float)
-    y = np.asarray(y)
-    if t.size == 0 or t[0] > start or t[-1] < stop:
-        raise ValueError(f"record {t[:1]}..{t[-1:]} s does not cover {start:g}..{stop:g} s")
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"fewer than 2 points between {start:g} and {stop:g} s")
-    return t[inside], y[inside]
-
-
-def window_mean(t, y, start, stop):
-    """Time average of y between start and stop."""
-    t, y = window(t, y, start, stop)
-    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
-
-
 def _single(data, name):
     values = data[name]
     if values.size != 1:
@@ -108,59 +88,121 @@ def _mode_errors(t, iout):
             for mode, (start, stop) in SYSTEM["modes"].items()}
 
 
-def edge_glitch(t, y, edge, following, span=LEVEL_SPAN):
-    """Largest excursion of y after an edge beyond the levels before and after it.
+def _cathode_min(data):
+    return float(min(np.min(data["kl"]), np.min(data["kd"])))
 
-    The levels are means over `span` ending 0.1 ms before the edge and before the
-    following event; the excursion is taken from the edge to the end of the second span.
+
+GLITCH_TABLE = "glitch_table.txt"
+
+# mode left and mode entered at each GS edge of the wake and system benches
+EDGE_MODES = {"wake_high": ("off", "high"), "high_medium": ("high", "medium"), "medium_high": ("medium", "high"),
+              "high_low": ("high", "low"), "low_high": ("low", "high"), "high_off": ("high", "off")}
+
+
+def _ms(seconds):
+    return "unsettled" if np.isnan(seconds) else f"{1e3 * seconds:.4f}"
+
+
+def glitch_table(edges, glitches):
+    """Text table of each edge: its time, the modes, peak, lowest and final IOUT, the charge above it and
+    the time to 1%.
+
+    edges maps each edge's name to (time, following event) in s, glitches to its Glitch.
+    No line holds "=", so none reads as a figure.
     """
-    before = window_mean(t, y, edge - 0.1e-3 - span, edge - 0.1e-3)
-    after = window_mean(t, y, following - 0.1e-3 - span, following - 0.1e-3)
-    _, inside = window(t, y, edge, following - 0.1e-3)
-    over = float(np.max(inside)) - max(before, after)
-    under = min(before, after) - float(np.min(inside))
-    return max(over, under, 0.0)
+    lines = [f"{'edge':<13}{'at (ms)':>8}  {'from':<7}{'to':<7}{'peak (uA)':>11}{'lowest (uA)':>13}"
+             f"{'final (uA)':>12}{'charge (pC)':>13}{'to 1% (ms)':>12}"]
+    for name, (edge, _) in edges.items():
+        entered_from, entered = EDGE_MODES[name]
+        peak, low, final, charge, settle = glitches[name]
+        lines.append(f"{name:<13}{1e3 * edge:>8.3f}  {entered_from:<7}{entered:<7}{1e6 * peak:>11.4f}"
+                     f"{1e6 * low:>13.4f}{1e6 * final:>12.4f}{1e12 * charge:>13.4f}{_ms(settle):>12}")
+    return "\n".join(lines) + "\n"
 
 
-def _edge_figures(t, iout):
-    figures = {}
-    for name, (edge, following) in SYSTEM["edges"].items():
-        span_t, span_i = window(t, iout, edge - 0.1e-3, following - 0.1e-3)
-        figures[f"mode_settle_{name}_ms"] = 1e3 * settle_time(span_t, span_i, edge)
-        figures[f"glitch_{name}_na"] = 1e9 * edge_glitch(t, iout, edge, following)
-    changes = [name for name in SYSTEM["edges"] if name != "wake_high"]
-    figures["mode_settle_max_ms"] = max(figures[f"mode_settle_{name}_ms"] for name in changes)
-    figures["glitch_max_na"] = max(figures[f"glitch_{name}_na"] for name in SYSTEM["edges"])
+def _edge_glitches(folder, t, iout, edges):
+    """Glitch of each edge, with its figures; the table goes to GLITCH_TABLE in folder and to stdout.
+
+    Into power-down the final level is near zero, so the time to 1% is taken against the
+    level before the edge instead.
+    """
+    figures, glitches = {}, {}
+    for name, (edge, following) in edges.items():
+        scale = settled_level(t, iout, edge, guard=0.0) if EDGE_MODES[name][1] == "off" else None
+        glitches[name] = glitch(t, iout, edge, following, scale=scale)
+        figures[f"glitch_peak_{name}_ua"] = 1e6 * glitches[name].peak
+        figures[f"glitch_low_{name}_ua"] = 1e6 * glitches[name].low
+        figures[f"glitch_final_{name}_ua"] = 1e6 * glitches[name].final
+        figures[f"glitch_charge_{name}_pc"] = 1e12 * glitches[name].area
+
+    table = glitch_table(edges, glitches)
+    (folder / GLITCH_TABLE).write_text(table)
+    print(table, end="")
+    return figures, glitches
+
+
+def _worst_glitch_figures(t, iout, edges, glitches):
+    """Worst peak, lowest IOUT and charge over edges, and the largest excursion beyond the levels around each."""
+    excursions = [1e9 * edge_glitch(t, iout, *edges[name]) for name in edges]
+    peak, low, charge = worst_glitch([glitches[name] for name in edges])
+    figures = {f"glitch_{name}_na": excursion for name, excursion in zip(edges, excursions)}
+    figures.update({"glitch_max_na": max(excursions), "glitch_peak_ua": 1e6 * peak, "glitch_low_ua": 1e6 * low,
+                    "glitch_charge_pc": 1e12 * charge})
     return figures
 
 
-def _system_figures(data):
+def wake(folder):
+    data = read_wrdata(folder / "wake_tran.txt", ["iout", "kl", "kd", "pd"])
     t, iout = data["x"], data["iout"]
-    errors = _mode_errors(t, iout)
-    high_start, high_stop = SYSTEM["modes"]["high"]
-    wake_t, wake_i = window(t, iout, SYSTEM["wake"] - 0.1e-3, high_stop)
-    relight_t, relight_i = window(t, iout, SYSTEM["light"] - 0.1e-3, SYSTEM["end"])
-    skew_t, skew_pd = window(t, data["pd"], *SYSTEM["skew"])
-    figures = {f"error_{mode}_pa": value for mode, value in errors.items()}
-    figures.update({
-        "error_pa": worst_signed(errors),
-        "wake_ms": 1e3 * settle_time(wake_t, wake_i, SYSTEM["wake"]),
-        "dark_to_light_ms": 1e3 * settle_time(relight_t, relight_i, SYSTEM["light"]),
-        "cathode_min_v": float(min(np.min(data["kl"]), np.min(data["kd"]))),
-        "pd_skew_max_v": float(np.max(skew_pd)),
-    })
-    figures.update(_edge_figures(t, iout))
+    wake_t, wake_i = window(t, iout, WAKE["wake"] - LEVEL_GUARD, WAKE["high"][1])
+    figures = {
+        "wake_ms": 1e3 * settle_time(wake_t, wake_i, WAKE["wake"]),
+        "error_high_pa": input_referred_error_pa(window_mean(t, iout, *WAKE["high"]), GAIN["high"], LIGHT_A),
+        "cathode_min_v": _cathode_min(data),
+    }
+
+    # the wake-up edge, and the entry into power-down after the reading
+    edge_figures, glitches = _edge_glitches(folder, t, iout, WAKE["edges"])
+    figures.update(edge_figures)
+    figures.update(_worst_glitch_figures(t, iout, {"wake_high": WAKE["edges"]["wake_high"]}, glitches))
+    off = glitches["high_off"]
+    figures.update({"pd_glitch_peak_ua": 1e6 * off.peak, "pd_glitch_low_ua": 1e6 * off.low,
+                    "pd_glitch_charge_pc": 1e12 * off.area})
     return figures
 
 
 def system(folder):
-    figures = _system_figures(read_wrdata(folder / "system_tran.txt", ["iout", "kl", "kd", "pd"]))
-    # the tight rerun covers the wake-up and the first high-gain reading
+    data = read_wrdata(folder / "system_tran.txt", ["iout", "kl", "kd", "pd"])
+    t, iout = data["x"], data["iout"]
+    errors = _mode_errors(t, iout)
+    _, skew_pd = window(t, data["pd"], *SYSTEM["skew"])
+    figures = {f"error_{mode}_pa": value for mode, value in errors.items()}
+    figures.update({
+        "error_pa": worst_signed(errors),
+        "cathode_min_v": _cathode_min(data),
+        "pd_skew_max_v": float(np.max(skew_pd)),
+    })
+    for name, (edge, following) in SYSTEM["edges"].items():
+        span_t, span_i = window(t, iout, edge - LEVEL_GUARD, following - LEVEL_GUARD)
+        figures[f"mode_settle_{name}_ms"] = 1e3 * settle_time(span_t, span_i, edge)
+    figures["mode_settle_max_ms"] = max(figures[f"mode_settle_{name}_ms"] for name in SYSTEM["edges"])
+    edge_figures, glitches = _edge_glitches(folder, t, iout, SYSTEM["edges"])
+    figures.update(edge_figures)
+    figures.update(_worst_glitch_figures(t, iout, SYSTEM["edges"], glitches))
+
+    # the tight rerun covers the first high-gain reading
     tight = read_wrdata(folder / "system_tight.txt", ["iout"])
     high_tight = input_referred_error_pa(window_mean(tight["x"], tight["iout"], *SYSTEM["modes"]["high"]),
                                          GAIN["high"], LIGHT_A)
     figures["gmin_shift_pa"] = abs(high_tight - figures["error_high_pa"])
     return figures
+
+
+def relight(folder):
+    data = read_wrdata(folder / "relight_tran.txt", ["iout", "kl", "kd"])
+    span_t, span_i = window(data["x"], data["iout"], RELIGHT["light"] - LEVEL_GUARD, RELIGHT["end"])
+    return {"dark_to_light_ms": 1e3 * settle_time(span_t, span_i, RELIGHT["light"]),
+            "cathode_min_v": _cathode_min(data)}
 
 
 def transfer(folder):
@@ -411,8 +453,8 @@ def stress(folder, sequence_file=STRESS_SEQUENCE):
     return _stress_figures(data, stress_stop(sequence_file))
 
 
-BENCHES = {"dark": dark, "system": system, "transfer": transfer, "step": step, "loops": loops,
-           "power": power, "supply": supply, "stress": stress}
+BENCHES = {"dark": dark, "wake": wake, "system": system, "relight": relight, "transfer": transfer,
+           "step": step, "loops": loops, "power": power, "supply": supply, "stress": stress}
 
 
 def main(argv):

@@ -327,6 +327,28 @@ into high gain the shared drain falls slowly while the x100 line is driven down 
 and into power-down the cascode gate rises to VDD (-0.24 nA). The peak and charge rows
 hold at every edge; the three rows of the lowest IOUT are listed in signoff/pending.
 
+Mode-change stress
+------------------
+The stress bench draws its GS sequence from seed 1729 (``cavlume/stress.py``; the tenth
+draw of that seed is the first that covers every case). The supply ramps up in power-down,
+the IP wakes into high gain at 1 ms and holds there for 12 ms to give the reference level.
+GS2 then toggles between high and low gain ten times, every 50 us, the case that once
+stopped the transient. The 16 drawn changes follow from 13.5 ms. Their holds run from
+10.2 us to 907 us, drawn log-uniform over 10 us to 1 ms, apart from one 00 of 3.1 us,
+shorter than the power-down entry. The last change, medium to high at 17.21 ms, is held for
+10 ms. Each code is entered four times. The 00 codes last 3.1, 29.4, 205 and 616 us, so the
+IP powers down three times and wakes at 13.55 ms into low, at 13.81 ms into low and at
+15.60 ms into medium; every change after a wake-up, the last one included, comes inside
+the entry delay of about 3.5 ms. Besides the burst, seven gain codes are left before the
+array's 0.3 ms entry window is over, from 10.2 us (low) to 198 us (medium). Eight changes
+move both bits: three together (01 to 10, 00 to 11, and the last, 10 to 01), three with GS2
+first by 0.529, 0.672 and 0.896 us, and two with GS1 first by 0.029 and 0.068 us. At
+typical the run reaches its end (27.22 ms, 6 min 44 s of CPU), PD stays at 39 uV outside
+the windows after 00, and the output ends 0.024 % from its reference; it is within 1 %
+4.82 ms after the last change. IOUT dips to about -28 nA where power-down is entered during
+a wake-up (13.612 and 14.994 ms), and peaks at 2.31 uA where it is entered 35 us after a
+change from 01 to 10.
+
 Stall at the end of the entry delay
 -----------------------------------
 With the entry delay built, a wake-up into high gain at typical stopped with "timestep too

@@ -3,83 +3,11 @@
 .include bench/cav_top_open.spice
 .include bench/cav_sources.spice
 
-* The IP is cav_top_open, cav_top with each loop opened; a probe closes each loop:
-* Vprobe from x to the driving side, x on the driven side, and Iprobe into x.
-VDD vdd 0 {vdd}
-VLIGHT light 0 0.01
-VGS2 gs2d 0 0
-VGS1 gs1d 0 {vdd}
-XIP kl kd vref ibias gs2 gs1 iout vdd 0
-+ x_cathode_light glo x_cathode_dark gdo x_eq_a gao x_eq_b gbo x_eq_c gco x_level_shift lso
-+ cav_top_open
-XSUR kl kd vref ibias gs2 gs1 iout vdd 0 light gs2d gs1d cav_surround idark70=500p
-
-* probes
-VP_CATHODE_LIGHT x_cathode_light glo DC 0 AC 0
-IP_CATHODE_LIGHT 0 x_cathode_light DC 0 AC 0
-VP_CATHODE_DARK x_cathode_dark gdo DC 0 AC 0
-IP_CATHODE_DARK 0 x_cathode_dark DC 0 AC 0
-VP_EQ_A x_eq_a gao DC 0 AC 0
-IP_EQ_A 0 x_eq_a DC 0 AC 0
-VP_EQ_B x_eq_b gbo DC 0 AC 0
-IP_EQ_B 0 x_eq_b DC 0 AC 0
-VP_EQ_C x_eq_c gco DC 0 AC 0
-IP_EQ_C 0 x_eq_c DC 0 AC 0
-VP_LEVEL_SHIFT x_level_shift lso DC 0 AC 0
-IP_LEVEL_SHIFT 0 x_level_shift DC 0 AC 0
-
-* least current: 10 pA, the least input, over dark and pedestal, high gain; greatest: 1 uA
-* of light, low gain. With no light at all the operating point fails at slow_cold.
-.include bench/cav_nodeset_open.spice
-
+* the nominal diode; eq A and the level shift again at the greatest current, tight
+.csparam pd_side_nominal={pd_side_nominal}
 .control
-set num_threads=1
-
-* ngspice's transient fallback leaves the IP at the start of a wake-up, so it is off
-optran 1 1 1 0 10u 0
-
-* Each case starts with its operating point, which gives eq A's output range: its
-* output-side input stack needs V_DS above its tail (floor) and its load V_SD below VDD
-* (ceiling). The greatest current is set up at the end of the least pass.
-foreach case least greatest
-  op
-
-  * no figure from an operating point with a cathode loop off
-  let cathode_error = max(abs(v(kl) - 1.0), abs(v(kd) - 1.0))
-  if cathode_error > 0.05
-    echo "operating point with a cathode loop off"
-    quit
-  end
-  wrdata loops_op_{$case}.txt v(gao) v(xip.xcore.xeqa_tail) v(vdd)
-  let vddv = v(vdd)
-  set vddvalue = $&vddv
-  foreach loop cathode_light cathode_dark eq_a eq_b eq_c level_shift
-    alter vp_$loop acmag=1
-    ac dec 20 1u 100meg
-    wrdata loop_{$loop}_{$case}_v.txt v(x_$loop) i(vp_$loop)
-    alter vp_$loop acmag=0
-    alter ip_$loop acmag=1
-    ac dec 20 1u 100meg
-    wrdata loop_{$loop}_{$case}_i.txt v(x_$loop) i(vp_$loop)
-    alter ip_$loop acmag=0
-  end
-  alter vlight dc=1000
-  alter vgs2 dc=$vddvalue
-end
-
-* eq A and the level shift at the greatest current, gmin and abstol 100 times tighter
-option gmin=1e-17 abstol=1e-17
-op
-wrdata loops_op_greatest_tight.txt v(gao) v(xip.xcore.xeqa_tail) v(vdd)
-foreach loop eq_a level_shift
-  alter vp_$loop acmag=1
-  ac dec 20 1u 100meg
-  wrdata loop_{$loop}_greatest_tight_v.txt v(x_$loop) i(vp_$loop)
-  alter vp_$loop acmag=0
-  alter ip_$loop acmag=1
-  ac dec 20 1u 100meg
-  wrdata loop_{$loop}_greatest_tight_i.txt v(x_$loop) i(vp_$loop)
-  alter ip_$loop acmag=0
-end
+set diodes = ( nominal )
+set cases = ( least greatest greatest_tight )
 .endc
+.include bench/cav_loops.spice
 .end

@@ -18,7 +18,7 @@ BENCH = "op_guess"
 CORNERS = {"slow_cold": 3.0, "typical": 3.3, "fast_hot": 3.6}
 FIXTURE_OUT = ROOT / "bench" / "cav_nodeset.spice"
 OPEN_OUT = ROOT / "bench" / "cav_nodeset_open.spice"
-LOOPS_DECK = ROOT / "bench" / "loops.sp"
+LOOPS_DECK = ROOT / "bench" / "cav_loops.spice"
 OPEN_NETLIST = ROOT / "bench" / "cav_top_open.spice"
 TOP_PORTS = ["KL", "KD", "VREF", "IBIAS", "GS2", "GS1", "IOUT", "VDD", "VSS"]
 

@@ -42,6 +42,11 @@ LEVEL_SPAN = 0.5e-3
 # Event times of bench/step.sp, in seconds.
 STEP = {"rise": (2e-3, 6e-3), "fall": (6e-3, 16e-3), "overload_release": (18e-3, 40e-3)}
 
+# Rising step of bench/step_range.sp. With 4 pF the cathode returns to VREF with a time
+# constant of a few ms and its charging current still reads 0.2 % at 6 ms, so the final
+# value is taken 14 ms after the step.
+STEP_RANGE = {"rise": (2e-3, 16e-3)}
+
 # Windows of bench/power.sp, in seconds.
 POWER = {"off_dark": (1.5e-3, 2e-3), "off_light": (3.5e-3, 4e-3), "dark": (14e-3, 15e-3)}
 
@@ -51,6 +56,9 @@ SUPPLY = {"before": (1.5e-3, 2e-3), "after": (2e-3, 8e-3), "settled": (7e-3, 8e-
 LOOPS = ["cathode_light", "cathode_dark", "eq_a", "eq_b", "eq_c", "level_shift"]
 LOOP_CASES = ["least", "greatest"]
 TIGHT_LOOPS = ["eq_a", "level_shift"]
+
+# passes of bench/loops_range.sp: the photodiodes at 0.5 pF and 4 pF at the cathode
+RANGE_DIODES = ["small", "large"]
 
 # A loop with less gain than this at the start of its sweep counts as failed.
 MIN_LOOP_GAIN = 10.0
@@ -176,11 +184,11 @@ def transfer(folder):
 STEP_FIGURES = {"settle_ms": "rise", "fall_settle_ms": "fall", "overload_ms": "overload_release"}
 
 
-def _step_figures(data, names=tuple(STEP_FIGURES)):
+def _step_figures(data, names=tuple(STEP_FIGURES), events=STEP):
     t, iout = data["x"], data["iout"]
     figures = {}
     for name in names:
-        start, stop = STEP[STEP_FIGURES[name]]
+        start, stop = events[STEP_FIGURES[name]]
         span_t, span_i = window(t, iout, start - 0.1e-3, stop)
         figures[name] = 1e3 * settle_time(span_t, span_i, start)
     return figures
@@ -194,33 +202,56 @@ def step(folder):
     return figures
 
 
-def loop_gain(folder, loop, case):
+def step_range(folder):
+    """Rising step with the largest diode of the range: settling, cathode dip and the 1 nA level at tight gmin."""
+    data = read_wrdata(folder / "step_range_tran.txt", ["iout", "kl"])
+    figures = _step_figures(data, ("settle_ms",), STEP_RANGE)
+    start, stop = STEP_RANGE["rise"]
+    before = window_mean(data["x"], data["kl"], start - 0.5e-3, start - 0.1e-3)
+    _, after = window(data["x"], data["kl"], start, stop)
+    figures["cathode_dip_mv"] = 1e3 * (before - float(np.min(after)))
+    # both levels are operating points: the transient's first point and the tight rerun
+    tight = _single(read_wrdata(folder / "step_range_tight.txt", ["iout"]), "iout")
+    figures["gmin_shift_pa"] = 1e12 * abs(tight - float(data["iout"][0])) / GAIN["high"]
+    return figures
+
+
+def loop_gain(folder, loop, case, diode="nominal"):
     """Frequencies in Hz and loop gain of one loop, from its two Tian runs."""
-    runs = [read_wrdata(folder / f"loop_{loop}_{case}_{run}.txt", ["vx", "ip"], complex_values=True)
+    runs = [read_wrdata(folder / f"loop_{diode}_{loop}_{case}_{run}.txt", ["vx", "ip"], complex_values=True)
             for run in ("v", "i")]
     if not np.array_equal(runs[0]["x"], runs[1]["x"]):
         raise ValueError(f"{loop} {case}: the two runs have different frequencies")
     return np.real(runs[0]["x"]), tian_loop_gain(runs[0]["vx"], runs[0]["ip"], runs[1]["vx"], runs[1]["ip"])
 
 
-def loop_margin(folder, loop, case):
+def loop_margin(folder, loop, case, diode="nominal"):
     """Phase margin in degrees and low-frequency gain of one loop.
 
     A loop whose gain at the start of the sweep is under MIN_LOOP_GAIN holds nothing, so
     its margin is given as 0 and a note says why.
     """
-    freq, gain = loop_gain(folder, loop, case)
+    freq, gain = loop_gain(folder, loop, case, diode)
     low = low_frequency_gain(gain)
     if low < MIN_LOOP_GAIN:
-        print(f"note: {loop} at the {case} current has a low-frequency loop gain of {low:.3g}, "
-              f"under {MIN_LOOP_GAIN:g}, so it counts as failed (margin 0 deg)")
+        print(f"note: {loop} at the {case} current ({diode} diode) has a low-frequency loop gain of "
+              f"{low:.3g}, under {MIN_LOOP_GAIN:g}, so it counts as failed (margin 0 deg)")
         return 0.0, low
     pm_deg, _ = phase_margin(freq, gain)
     return pm_deg, low
 
 
+def _loop_figures(folder, diode):
+    """Margin and low-frequency gain of every loop at both currents with one diode."""
+    margins, gains = {}, {}
+    for loop in LOOPS:
+        for case in LOOP_CASES:
+            margins[f"{loop}_{case}"], gains[f"{loop}_{case}"] = loop_margin(folder, loop, case, diode)
+    return margins, gains
+
+
 def _eq_a_point(folder, name):
-    data = read_wrdata(folder / f"loops_op_{name}.txt", ["out", "tail", "vdd"])
+    data = read_wrdata(folder / f"loops_op_nominal_{name}.txt", ["out", "tail", "vdd"])
     return {key: _single(data, key) for key in ("out", "tail", "vdd")}
 
 
@@ -235,12 +266,10 @@ def eq_a_range_mv(least, greatest):
 
 
 def loops(folder):
-    figures, gains = {}, {}
-    for loop in LOOPS:
-        for case in LOOP_CASES:
-            figures[f"pm_{loop}_{case}_deg"], gains[f"lf_gain_{loop}_{case}"] = loop_margin(folder, loop, case)
-    figures["pm_min_deg"] = min(figures.values())
-    figures.update(gains)
+    margins, gains = _loop_figures(folder, "nominal")
+    figures = {f"pm_{name}_deg": value for name, value in margins.items()}
+    figures["pm_min_deg"] = min(margins.values())
+    figures.update({f"lf_gain_{name}": value for name, value in gains.items()})
     figures["lf_gain_min"] = min(gains.values())
 
     # eq A output range, and the tight rerun at the greatest current
@@ -251,7 +280,22 @@ def loops(folder):
     figures["eq_a_ceiling_mv"] = ceiling_mv
     figures["gmin_shift_mv"] = abs(floor_tight_mv - floor_mv)
     figures["gmin_shift_deg"] = max(abs(loop_margin(folder, loop, "greatest_tight")[0]
-                                        - figures[f"pm_{loop}_greatest_deg"]) for loop in TIGHT_LOOPS)
+                                        - margins[f"{loop}_greatest"]) for loop in TIGHT_LOOPS)
+    return figures
+
+
+def loops_range(folder):
+    """Every loop's margin with the smallest and the largest diode of the range, and the least of all."""
+    figures, least_margin, least_gain = {}, {}, {}
+    for diode in RANGE_DIODES:
+        margins, gains = _loop_figures(folder, diode)
+        figures.update({f"pm_{diode}_{name}_deg": value for name, value in margins.items()})
+        figures.update({f"lf_gain_{diode}_{name}": value for name, value in gains.items()})
+        least_margin[diode] = min(margins.values())
+        least_gain[diode] = min(gains.values())
+        figures[f"pm_min_{diode}_deg"] = least_margin[diode]
+    figures["pm_min_deg"] = min(least_margin.values())
+    figures["lf_gain_min"] = min(least_gain.values())
     return figures
 
 
@@ -290,7 +334,7 @@ def supply(folder):
 
 
 BENCHES = {"dark": dark, "system": system, "transfer": transfer, "step": step, "loops": loops,
-           "power": power, "supply": supply}
+           "power": power, "supply": supply, "step_range": step_range, "loops_range": loops_range}
 
 
 def main(argv):

@@ -273,19 +273,23 @@ def test_step_unsettled_fails(tmp_path):
 
 # loops bench
 
-def _loops_folder(folder, sign=1.0, weak=None, weak_gain=4.0):
-    """Every loop at A0 but `weak` (loop, case) at weak_gain; eq A 200 mV off its floor, 300 mV off its ceiling."""
+def _loop_files(folder, diode, cases, sign=1.0, weak=None, weak_gain=4.0):
     for loop in post.LOOPS:
-        for case in post.LOOP_CASES + ["greatest_tight"]:
+        for case in cases:
             if case == "greatest_tight" and loop not in post.TIGHT_LOOPS:
                 continue
             gain = weak_gain if (loop, case) == weak else A0
             runs = _probe_runs(FREQ, sign=sign, gain=gain)
-            _write_complex(folder / f"loop_{loop}_{case}_v.txt", FREQ, runs[0], runs[1])
-            _write_complex(folder / f"loop_{loop}_{case}_i.txt", FREQ, runs[2], runs[3])
-    _write(folder / "loops_op_least.txt", [0.0], [2.7], [1.2], [3.0])
-    _write(folder / "loops_op_greatest.txt", [0.0], [2.1], [1.9], [3.0])
-    _write(folder / "loops_op_greatest_tight.txt", [0.0], [2.1], [1.8999], [3.0])
+            _write_complex(folder / f"loop_{diode}_{loop}_{case}_v.txt", FREQ, runs[0], runs[1])
+            _write_complex(folder / f"loop_{diode}_{loop}_{case}_i.txt", FREQ, runs[2], runs[3])
+
+
+def _loops_folder(folder, sign=1.0, weak=None, weak_gain=4.0):
+    """Every loop at A0 but `weak` (loop, case) at weak_gain; eq A 200 mV off its floor, 300 mV off its ceiling."""
+    _loop_files(folder, "nominal", post.LOOP_CASES + ["greatest_tight"], sign, weak, weak_gain)
+    _write(folder / "loops_op_nominal_least.txt", [0.0], [2.7], [1.2], [3.0])
+    _write(folder / "loops_op_nominal_greatest.txt", [0.0], [2.1], [1.9], [3.0])
+    _write(folder / "loops_op_nominal_greatest_tight.txt", [0.0], [2.1], [1.8999], [3.0])
 
 
 def test_loops_margin(tmp_path):
@@ -337,9 +341,102 @@ def test_eq_a_range_takes_floor_at_greatest_and_ceiling_at_least():
 
 def test_loops_missing_operating_point_fails(tmp_path):
     _loops_folder(tmp_path)
-    (tmp_path / "loops_op_least.txt").unlink()
+    (tmp_path / "loops_op_nominal_least.txt").unlink()
     with pytest.raises(ValueError):
         post.loops(tmp_path)
+
+
+# ends of the photodiode range
+
+def _step_range_folder(folder, tau, dip=0.075, tight_shift=0.0):
+    """Rising step at 2 ms with time constant tau; the cathode dips by `dip` volts and recovers in 0.2 ms."""
+    t = np.linspace(0, 16e-3, 32001)
+    after = t >= 2e-3
+    iout = np.full_like(t, 1e-9)
+    iout[after] = 10e-9 - 9e-9 * np.exp(-(t[after] - 2e-3) / tau)
+    kl = np.full_like(t, 1.0)
+    kl[after] = 1.0 - dip * (t[after] - 2e-3) / 50e-6 * np.exp(1 - (t[after] - 2e-3) / 50e-6)
+    _write(folder / "step_range_tran.txt", t, 1000 * iout, kl)
+    _write(folder / "step_range_tight.txt", [0.0], [1000 * (1e-9 + tight_shift)])
+
+
+def test_step_range_figures(tmp_path):
+    _step_range_folder(tmp_path, 0.2e-3, dip=0.075, tight_shift=2e-12)
+    figures = post.step_range(tmp_path)
+    assert figures["settle_ms"] == pytest.approx(1e3 * 0.2e-3 * np.log(90), rel=0.02)
+    assert figures["cathode_dip_mv"] == pytest.approx(75.0, rel=1e-3)
+    assert figures["gmin_shift_pa"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_step_range_final_value_after_the_cathode_tail(tmp_path):
+    # a 1.5 % tail of 2 ms enters the 1 % band 2 ms x ln 1.5 after the step; a final value
+    # read at 6 ms would hold 0.2 % of it and give about 0.43 ms
+    _step_range_folder(tmp_path, 0.05e-3)
+    data = np.loadtxt(tmp_path / "step_range_tran.txt")
+    t = data[:, 0]
+    after = t >= 2e-3
+    data[after, 1] += 1000 * 10e-9 * 0.015 * np.exp(-(t[after] - 2e-3) / 2e-3)
+    np.savetxt(tmp_path / "step_range_tran.txt", data, fmt="%.10e")
+    assert post.step_range(tmp_path)["settle_ms"] == pytest.approx(2.0 * np.log(1.5), rel=0.01)
+
+
+def test_step_range_unsettled_fails(tmp_path):
+    _step_range_folder(tmp_path, 5e-3)
+    with pytest.raises(ValueError):
+        post.step_range(tmp_path)
+
+
+def test_step_range_missing_tight_run_fails(tmp_path):
+    _step_range_folder(tmp_path, 0.2e-3)
+    (tmp_path / "step_range_tight.txt").unlink()
+    with pytest.raises(ValueError, match="step_range_tight.txt"):
+        post.step_range(tmp_path)
+
+
+def _loops_range_folder(folder, weak=None, weak_gain=12.0):
+    """Every loop at A0 with both diodes but `weak` (diode, loop, case) at weak_gain."""
+    for diode in post.RANGE_DIODES:
+        loop_weak = weak[1:] if weak and weak[0] == diode else None
+        _loop_files(folder, diode, post.LOOP_CASES, weak=loop_weak, weak_gain=weak_gain)
+
+
+def test_loops_range_margin(tmp_path):
+    _loops_range_folder(tmp_path)
+    figures = post.loops_range(tmp_path)
+    assert figures["pm_min_deg"] == pytest.approx(65.6, abs=0.5)
+    assert figures["pm_min_small_deg"] == pytest.approx(figures["pm_min_large_deg"])
+    assert figures["lf_gain_min"] == pytest.approx(A0, rel=1e-3)
+    assert len(figures) == 4 + 2 * 2 * len(post.LOOPS) * len(post.LOOP_CASES)
+
+
+@pytest.mark.parametrize("weak, other", [(("small", "eq_b", "least"), "large"),
+                                         (("large", "cathode_light", "greatest"), "small")])
+def test_loops_range_takes_the_worse_diode(tmp_path, weak, other):
+    # 2.5 times the gain crosses nearer the second pole, so with less margin
+    _loops_range_folder(tmp_path, weak=weak, weak_gain=2.5 * A0)
+    diode, loop, case = weak
+    figures = post.loops_range(tmp_path)
+    weak_pm = figures[f"pm_{diode}_{loop}_{case}_deg"]
+    assert weak_pm < figures[f"pm_{other}_{loop}_{case}_deg"] - 5
+    assert figures["pm_min_deg"] == pytest.approx(weak_pm)
+    assert figures[f"pm_min_{diode}_deg"] == pytest.approx(weak_pm)
+    assert figures[f"pm_min_{other}_deg"] == pytest.approx(65.6, abs=0.5)
+
+
+def test_loops_range_low_gain_counts_as_failed(tmp_path, capsys):
+    _loops_range_folder(tmp_path, weak=("large", "cathode_dark", "least"), weak_gain=4.0)
+    figures = post.loops_range(tmp_path)
+    assert figures["pm_large_cathode_dark_least_deg"] == 0.0
+    assert figures["pm_min_deg"] == 0.0
+    assert figures["lf_gain_min"] == pytest.approx(4.0, rel=1e-3)
+    assert "large diode" in capsys.readouterr().out
+
+
+def test_loops_range_missing_pass_fails(tmp_path):
+    _loops_range_folder(tmp_path)
+    (tmp_path / "loop_small_level_shift_greatest_i.txt").unlink()
+    with pytest.raises(ValueError, match="loop_small_level_shift_greatest_i.txt"):
+        post.loops_range(tmp_path)
 
 
 # power and supply benches

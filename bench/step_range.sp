@@ -2,7 +2,7 @@
 .include spice/cav_core.spice
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
-.include bench/cav_nodeset.spice
+.include bench/cav_nodeset_range.spice
 
 * Schedule (ms): 2 up to 10 nA, 16 end. The cathode of this diode recovers in a few ms,
 * so the run goes on until its charging current is gone from the final value.

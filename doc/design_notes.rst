@@ -200,6 +200,12 @@ converges in about 2 s at the corner they came from and about 7 s at the other
 temperature, against 26 to 45 s of gmin stepping before. The step bench then settles in
 0.588 ms at slow_cold (``step``, slow_cold, schematic).
 
+The step_range bench starts at 1 nA with the 4 pF diode, and from the guesses of the least
+input Newton found no point there at typical, not even by gmin or source stepping, though a
+DC sweep of the light from 10 pA reaches it in a few seconds. So ``make nodesets`` also runs
+the op_guess_range bench, which makes that sweep from the guesses just written, and writes
+its last point to bench/cav_nodeset_range.spice; from there Newton converges at once.
+
 Equaliser A at its floor
 ------------------------
 At slow_cold and slow_hot in low gain at 1 uA the light cascode, with its well on VDD and

@@ -70,3 +70,13 @@ def test_open_renamer_maps_ports_and_inner_nodes():
 def test_open_renamer_without_the_instance_fails():
     with pytest.raises(ValueError, match="no single XIP"):
         nodesets.open_renamer("* empty\n", (CASES / "open.spice").read_text())
+
+
+def test_render_names_its_bench():
+    values = nodesets.parse_ic((CASES / "good.ic").read_text())
+    text = nodesets.render({3.0: values, 3.6: values}, nodesets.fixture_names, "Guesses", "op_guess_range")
+    lines = text.splitlines()
+    assert lines[0] == "* Guesses"
+    assert "from the op_guess_range bench at" in lines[1]
+    assert lines[2] == ".if (vdd < 3.3)"
+    assert lines[-1] == ".endif"

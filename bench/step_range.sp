@@ -4,6 +4,9 @@
 .include bench/cav_sources.spice
 .include bench/cav_nodeset_range.spice
 
+* slow_cold and slow_hot share a supply, so the guesses also follow the temperature
+.param guess_temp=27
+
 * Schedule (ms): 2 up to 10 nA, 16 end. The cathode of this diode recovers in a few ms,
 * so the run goes on until its charging current is gone from the final value.
 VDD vdd 0 {vdd}
@@ -14,6 +17,9 @@ XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p pd_side={pd_side_large}
 
 .control
 set num_threads=1
+alterparam guess_temp = $temp
+reset
+
 * ngspice's transient fallback leaves the IP at the start of a wake-up, so it is off
 optran 1 1 1 0 10u 0
 save v(iout) v(xfix.kl) v(xfix.kd)

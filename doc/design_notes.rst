@@ -205,6 +205,11 @@ input Newton found no point there at typical, not even by gmin or source steppin
 DC sweep of the light from 10 pA reaches it in a few seconds. So ``make nodesets`` also runs
 the op_guess_range bench, which makes that sweep from the guesses just written, and writes
 its last point to bench/cav_nodeset_range.spice; from there Newton converges at once.
+At slow_hot Newton misses the point from the slow_cold guesses as well, so the 3.0 V branch
+of that file is split on the parameter guess_temp, which the step_range bench sets to its
+own temperature (``alterparam`` and ``reset``, since a netlist ``.if`` cannot see the
+temperature). Its hot half comes from the op_guess_range_hot bench, a sweep of the
+temperature from 0 to 70 C at 1 nA that starts from the slow_cold half.
 
 Equaliser A at its floor
 ------------------------

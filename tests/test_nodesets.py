@@ -80,3 +80,33 @@ def test_render_names_its_bench():
     assert "from the op_guess_range bench at" in lines[1]
     assert lines[2] == ".if (vdd < 3.3)"
     assert lines[-1] == ".endif"
+
+
+def test_guesses_split_by_temperature():
+    values = nodesets.parse_ic((CASES / "good.ic").read_text())
+    cold = {name: value * 0.9 for name, value in values.items()}
+    hot = {name: value * 0.8 for name, value in values.items()}
+    lines = nodesets.guesses({3.6: values, 3.0: cold}, nodesets.fixture_names, {3.0: hot})
+    assert lines[:2] == [".if (vdd < 3.3)", ".if (guess_temp < 35)"]
+    # cold below the split, hot above it, then the other supply
+    assert ".nodeset v(xfix.xtop.gl)=1.4850" in lines[2:6]
+    assert lines[6] == ".else"
+    assert ".nodeset v(xfix.xtop.gl)=1.3200" in lines[7:11]
+    assert lines[11:13] == [".endif", ".else"]
+    assert ".nodeset v(xfix.xtop.gl)=1.6500" in lines[13:17]
+    assert lines[-1] == ".endif"
+    assert len(lines) == 18
+
+
+def test_hot_values_with_different_nodes_fail():
+    values = nodesets.parse_ic((CASES / "good.ic").read_text())
+    fewer = dict(values)
+    del fewer["xfix.kl"]
+    with pytest.raises(ValueError, match="different nodes"):
+        nodesets.guesses({3.0: values, 3.6: values}, nodesets.fixture_names, {3.0: fewer})
+
+
+def test_hot_values_for_a_missing_supply_fail():
+    values = nodesets.parse_ic((CASES / "good.ic").read_text())
+    with pytest.raises(ValueError, match="no branch"):
+        nodesets.guesses({3.0: values, 3.6: values}, nodesets.fixture_names, {3.3: values})

@@ -57,7 +57,7 @@ rules: layout
 netlists:
 	$(PYTHON) -m cavlume.loopnet
 
-# committed starting guesses, from the op_guess and op_guess_range benches at three supplies; rerun after a circuit change
+# committed starting guesses, from the op_guess benches; rerun after a circuit change
 nodesets: tools model
 	$(PYTHON) -m cavlume.nodesets
 

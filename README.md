@@ -193,7 +193,7 @@ Other targets serve the work on the design:
 | `make records` | runs the records on the model (transfer, dark residual against temperature, light sequence) into `build/records/*.txt` and `summary.txt`, at typical with the model's defaults; `RECORD_CORNERS=all MODEL_RUN=DIR` takes each corner's card from a model bench run (`signoff sim signoff/cavlume.toml model --out DIR`) |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make netlists` | regenerates `bench/cav_top_open.spice`, the loops bench's netlist, from `spice/`; a pytest case fails while it is stale |
-| `make nodesets` | regenerates the starting guesses `bench/cav_nodeset.spice` and `bench/cav_nodeset_open.spice` from the op_guess bench at three supplies, then `bench/cav_nodeset_range.spice` for the step_range bench from the op_guess_range bench; run it after a circuit change |
+| `make nodesets` | regenerates the starting guesses `bench/cav_nodeset.spice` and `bench/cav_nodeset_open.spice` from the op_guess bench at three supplies, then `bench/cav_nodeset_range.spice` for the step_range bench from the op_guess_range bench (and op_guess_range_hot for its slow_hot branch); run it after a circuit change |
 | `make -j4 crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make -j2 datasheet` | runs the transfer, step, system and dark benches at typical into `build/datasheet/` (the dark bench with its 30 mismatch samples; 16 to 26 minutes) and draws the datasheet's plots into `doc/img/` |
 

@@ -35,6 +35,8 @@ IP_LEVEL_SHIFT 0 x_level_shift DC 0 AC 0
 
 .control
 set num_threads=1
+* a failed operating point ends the run, since the sweeps after it would read a stale one
+set strict_errorhandling
 
 foreach diode $diodes
   * reload the deck with this pass's diode

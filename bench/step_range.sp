@@ -17,6 +17,8 @@ XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p pd_side={pd_side_large}
 
 .control
 set num_threads=1
+* a failed analysis ends the run at once
+set strict_errorhandling
 alterparam guess_temp = $temp
 reset
 

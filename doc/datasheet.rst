@@ -348,6 +348,105 @@ settling, fall and wake-up times), both agree.
    then high gain at 1 nA. The output is off scale until about 3.1 ms and within 1 % after
    5.92 ms.
 
+Photodiode
+----------
+
+Both cathodes take equal photodiodes, and we support diodes of 0.5 to 4 pF at 1 V reverse,
+counting the diode, its pad and the wiring up to the pin. The benches keep 2 pF as their
+nominal diode. Two benches of our own put the ends of the range on both cathodes, each with
+the 30 fF wire estimate of cav_top: step_range runs the 1 to 10 nA step of row settling
+with 4 pF, and loops_range measures every loop with 0.5 pF and with 4 pF. The protected
+input (cav_pad) is not built yet, so no run here includes a pad, and its capacitance must
+be counted inside the 4 pF.
+
+Choosing the diode
+~~~~~~~~~~~~~~~~~~
+
+We size the diode for an NWell junction of about 0.023 mm2, a 150 um square. At about
+0.3 A/W near 555 nm one lux gives about 0.44 mA/m2, so 1 uA at 100 klux, the top of the
+low-gain range, needs that area. As an NWell diode it comes to about 4 pF. That figure is
+an estimate, because the kit has no model of a plain NWell junction, and the benches stand
+in for the diode with the kit's N+ junction sized to the same capacitance. The 500 pA of
+dark current at 70 C on the bench diodes is in line with that area.
+
+The same area as an N+ diode is outside the range. The kit's N+/substrate junction (the
+dantenna model, which the bench diode uses) has 0.94 fF/um2 at zero bias and 0.72 fF/um2
+at 1 V reverse by its model card, so a 150 um square comes to about 16 pF. We ran both range
+benches at typical with that diode in place of the 4 pF one (``--at pd_side_large=150u``),
+and the step then takes 3.44 ms to settle.
+
+How the cathode loop limits it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A light step pulls the cathode down before its OTA can answer: 52 mV for the 1 to 10 nA
+step with 4 pF at typical. The OTA brings the cathode back at the loop's crossover w_u, and
+the follower passes the recharge current into the chain on top of the light. After the step
+that current is about
+
+::
+
+   C_K x dV x w_u x exp(-w_u t)
+
+with C_K the cathode capacitance and dV the dip. It reaches IOUT at the full gain and reads
+as a slow tail above the final value. In the 4 pF run the cathode returns at about 420 rad/s
+and from 2 ms on the tail equals C_K dV_K/dt, 57 pA (0.57 % of the 10 nA) at 1 ms. The dip
+hardly depends on C_K (50 mV with 16 pF), so the tail grows with it. With 16 pF it is 237 pA
+(2.4 %) at 1 ms, and the output peaks 3.2 % above its final value.
+
+The loop's second pole is the follower's source conductance over C_K. At the least current
+the follower carries little more than the 250 pA pedestal, so this pole falls in proportion
+to C_K. At typical and the least current the cathode loops (the lesser of the two) have
+88.6 deg of margin with 0.5 pF, 82.6 deg with 4 pF and 65.4 deg with 16 pF. With the
+crossover near 400 rad/s
+(370 rad/s with 16 pF), that puts the pole near 3.8 krad/s at 4 pF and 0.86 krad/s at
+16 pF. A faster cathode loop would need a larger pedestal, which raises the chain currents
+and the residual.
+
+Results at the ends of the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 1 to 10 nA step to 1 % with 4 pF (settling_4pf)
+     - at most 1 ms
+     - 1.11 ms, missed
+     - 1.07 ms, missed
+     - 0.79 ms
+     - 0.70 ms
+   * - Least margin of every loop with 0.5 and 4 pF (phase_margin_range)
+     - at least 50 deg
+     - 60.5 deg
+     - no operating point
+     - no operating point
+     - 57.3 deg
+
+These come from ``signoff sim signoff/cavlume.toml BENCH --corner CORNER --samples 0``,
+outside CI, with the core on its extraction and the other blocks as schematics: step_range
+at revision 2b36744 at all four corners, loops_range at 66f9968 at typical and fast_hot,
+and the 16 pF runs at 66f9968 at typical. The 16 pF loops run found no operating point at
+the greatest current, so only its least-current margins are quoted. The least margin at
+both ends of the range is the level-shift loop's at the greatest current, the same with
+0.5 and 4 pF. The cathode figures above come from the same step_range and loops_range runs
+at typical.
+
+At typical and slow_cold the 4 pF step misses its millisecond. At typical the output
+overshoots by 1.3 % near 0.87 ms after the step and comes back inside 1 % at 1.11 ms. At
+1.1 ms the excess at the input is 101 pA, of which 55 pA is the cathode's recharge and the
+rest the chain's own overshoot, which decays in about 0.3 ms. At 70 C the chain rises more
+slowly and peaks lower (0.76 % at slow_hot, 0.91 % at fast_hot), so the output enters the
+band on its rise and stays there. At slow_cold and slow_hot the loops bench found no
+operating point from its starting guesses, and the nominal loops bench fails in the same
+way there, so the margin with 4 pF is not known at those corners. Both rows stand in the
+open items.
+
 Design
 ------
 
@@ -591,3 +690,8 @@ The sign-off's pending list holds what is not met yet: our 5 ms wake-up target (
 at typical, 5.99 ms at slow_cold and 5.61 ms at slow_hot; met at fast_hot with 4.75 ms)
 and our 100 pA budget for the array's leakage into IOUT at fast_hot (155 pA). The stretch
 rows dark_residual_stretch and supply_step are missed and gate nothing.
+
+Two rows of our own at the ends of the photodiode range are open as well. The 1 to 10 nA
+step with 4 pF settles in 1.11 ms at typical and 1.07 ms at slow_cold against 1 ms
+(settling_4pf), and the margin row with 0.5 and 4 pF (phase_margin_range) has no figure at
+slow_cold and slow_hot, where the loops bench finds no operating point (see Photodiode).

@@ -388,10 +388,11 @@ that current is about
    C_K x dV x w_u x exp(-w_u t)
 
 with C_K the cathode capacitance and dV the dip. It reaches IOUT at the full gain and reads
-as a slow tail above the final value. In the 4 pF run the cathode returns at about 420 rad/s
-and from 2 ms on the tail equals C_K dV_K/dt, 57 pA (0.57 % of the 10 nA) at 1 ms. The dip
-hardly depends on C_K (50 mV with 16 pF), so the tail grows with it. With 16 pF it is 237 pA
-(2.4 %) at 1 ms, and the output peaks 3.2 % above its final value.
+as a slow tail above the final value. In the 4 pF run the cathode returns at about 420 rad/s,
+its recharge current C_K dV_K/dt is 57 pA (0.57 % of the 10 nA) 1 ms after the step, and
+from 2 ms after the step the tail equals it. The dip hardly depends on C_K (50 mV with
+16 pF), so the tail grows with it. With 16 pF the recharge current is 237 pA (2.4 %) at
+1 ms, and the output peaks 3.2 % above its final value.
 
 The loop's second pole is the follower's source conductance over C_K. At the least current
 the follower carries little more than the 250 pA pedestal, so this pole falls in proportion

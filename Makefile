@@ -58,7 +58,7 @@ rules: layout
 netlists:
 	$(PYTHON) -m cavlume.loopnet
 
-# committed starting guesses, from the op_guess bench at three supplies; rerun after a circuit change
+# committed starting guesses, from the op_guess benches; rerun after a circuit change
 nodesets: tools model
 	$(PYTHON) -m cavlume.nodesets
 

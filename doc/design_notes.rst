@@ -200,6 +200,17 @@ converges in about 2 s at the corner they came from and about 7 s at the other
 temperature, against 26 to 45 s of gmin stepping before. The step bench then settles in
 0.588 ms at slow_cold (``step``, slow_cold, schematic).
 
+The step_range bench starts at 1 nA with the 4 pF diode, and from the guesses of the least
+input Newton found no point there at typical, not even by gmin or source stepping, though a
+DC sweep of the light from 10 pA reaches it in a few seconds. So ``make nodesets`` also runs
+the op_guess_range bench, which makes that sweep from the guesses just written, and writes
+its last point to bench/cav_nodeset_range.spice; from there Newton converges at once.
+At slow_hot Newton misses the point from the slow_cold guesses as well, so the 3.0 V branch
+of that file is split on the parameter guess_temp, which the step_range bench sets to its
+own temperature (``alterparam`` and ``reset``, since a netlist ``.if`` cannot see the
+temperature). Its hot half comes from the op_guess_range_hot bench, a sweep of the
+temperature from 0 to 70 C at 1 nA that starts from the slow_cold half.
+
 Equaliser A at its floor
 ------------------------
 At slow_cold and slow_hot in low gain at 1 uA the light cascode, with its well on VDD and

@@ -498,9 +498,8 @@ def stress(folder, sequence_file=STRESS_SEQUENCE):
 
 
 BENCHES = {"dark": dark, "wake": wake, "system": system, "relight": relight, "transfer": transfer,
-           "step": step, "loops": loops, "power": power, "supply": supply, "stress": stress}
-BENCHES = {"dark": dark, "system": system, "transfer": transfer, "step": step, "loops": loops,
-           "power": power, "supply": supply, "step_range": step_range, "loops_range": loops_range}
+           "step": step, "loops": loops, "power": power, "supply": supply, "stress": stress,
+           "step_range": step_range, "loops_range": loops_range}
 
 
 def main(argv):

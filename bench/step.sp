@@ -3,6 +3,9 @@
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
 .include bench/cav_nodeset.spice
+* The entry timer node is driven only by its 1 nA source; for a transient's operating
+* point it is held at VDD, its level once the delay is over.
+.ic v(xfix.xtop.xbias.etimer)={vdd}
 
 * Schedule (ms): 2 up to 10 nA, 6 back to 1 nA, 16 overload 2 uA, 18 back to 1 nA, 40 end.
 VDD vdd 0 {vdd}

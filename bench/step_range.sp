@@ -3,6 +3,9 @@
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
 .include bench/cav_nodeset_range.spice
+* The entry timer node is driven only by its 1 nA source; for a transient's operating
+* point it is held at VDD, its level once the delay is over.
+.ic v(xfix.xtop.xbias.etimer)={vdd}
 
 * slow_cold and slow_hot share a supply, so the guesses also follow the temperature
 .param guess_temp=27

@@ -3,6 +3,9 @@
 .include spice/cav_top.spice
 .include bench/cav_sources.spice
 .include bench/cav_nodeset.spice
+* The entry timer node is driven only by its 1 nA source; for a transient's operating
+* point it is held at VDD, its level once the delay is over.
+.ic v(xfix.xtop.xbias.etimer)={vdd}
 
 * vstep is the supply step, bstep the fraction by which the bias reference steps, both at 2 ms
 .param vstep=0.1 bstep=0

@@ -305,24 +305,39 @@ XMSPN SP HOLD IBLS VSS sg13_hv_nmos w=0.3u l=4u ; S switch, long and narrow sinc
 * Hold timer, cleared by PD
 XCT TIMER VSS cap_cmim w=26u l=26u ; 1.0 pF, 2 nA reaches the trip point in about 1 ms
 XMTR TIMER PD VSS VSS sg13_hv_nmos w=0.3u l=2u ; reset, narrow for leakage
+XMTL TIMER TQB VDD VDD sg13_hv_pmos w=0.3u l=2u ; holds the expired timer at VDD, weaker than the reset
 XMTA TP1 TIMER VDD VDD sg13_hv_pmos w=1u l=2u ; Schmitt pull-up pair, long to limit the crowbar
 XMTB TQB TIMER TP1 VDD sg13_hv_pmos w=1u l=2u ; Schmitt pull-up pair
 XMTC TP1 TQB VSS VDD sg13_hv_pmos w=0.5u l=2u ; hysteresis feedback
 XMTD TN1 TIMER VSS VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
 XMTE TQB TIMER TN1 VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
 XMTF TN1 TQB VDD VSS sg13_hv_nmos w=0.5u l=2u ; hysteresis feedback
+XMCTQ VSS TQB VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate, slows the flip as in the entry timer
+XMCTP VSS TP1 VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate
+XMCTN VSS TN1 VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate
 
 * Entry timer, cleared by PD
 XMTJ1A NTJ1 GP1 VDD VDD sg13_hv_pmos w=2u l=10u ; entry timer current, one unit of the 1 nA line
 XMTJ1B ETIMER GP1 NTJ1 VDD sg13_hv_pmos w=2u l=10u ; lower half of the stack
 XCE ETIMER VSS cap_cmim w=34u l=34u ; 1.7 pF, 1 nA reaches the trip point in about 3.5 ms
 XMER ETIMER PD VSS VSS sg13_hv_nmos w=0.3u l=2u ; reset, narrow for leakage
+* Held only by its nanoampere source, an expired timer node sits some 26 MOhm from VDD,
+* and Newton lost it from the guesses in most operating points at 1 nA of light. The latch
+* holds it at VDD once the trigger has flipped; the reset still wins in power-down.
+XMEL ETIMER EQB VDD VDD sg13_hv_pmos w=0.3u l=2u ; holds the expired timer at VDD, weaker than the reset
 XMEA EP1 ETIMER VDD VDD sg13_hv_pmos w=1u l=2u ; Schmitt pull-up pair, long to limit the crowbar
 XMEB EQB ETIMER EP1 VDD sg13_hv_pmos w=1u l=2u ; Schmitt pull-up pair
 XMEC EP1 EQB VSS VDD sg13_hv_pmos w=0.5u l=2u ; hysteresis feedback
 XMED EN1 ETIMER VSS VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
 XMEE EQB ETIMER EN1 VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
 XMEF EN1 EQB VDD VSS sg13_hv_nmos w=0.5u l=2u ; hysteresis feedback
+* The flip of this Schmitt trigger is regenerative, and with its nodes on wire loads alone
+* it took femtosecond steps: transients stopped with "timestep too small" at the flip
+* (node HN or the photodiode junction), depending on the time of wake-up. A gate of about 0.1 pF on each
+* node slows the flip to tens of nanoseconds, far below the delay's 3.5 ms.
+XMCEQ VSS EQB VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate
+XMCEP VSS EP1 VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate
+XMCEN VSS EN1 VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate
 XMEG ENTRY EQB VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter, ENTRY high once the delay is over
 XMEH ENTRY EQB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 

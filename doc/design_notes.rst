@@ -371,6 +371,31 @@ estimated wire loads on every logic net of cav_bias and cav_out (5 fF) and on th
 (20 fF), as the specification asks of every schematic. The same wake-up then ran to its
 end (15 ms, 3 min 39 s of CPU at typical), and no bench has stopped early since.
 
+Operating points lost at the timers
+-----------------------------------
+After the entry delay was built, operating points at 1 nA of light failed (Newton, then
+gmin and source stepping) in the step and transfer benches at typical, in the loops bench
+at its greatest current at typical and slow_cold, and in the dark bench, while the guesses
+came from the least input. Fresh guesses taken at 1 nA mended some benches and broke
+others. Tying both timer nodes to VDD through 1 MOhm (a test only) made all of them
+converge, so the cause was the timers: once expired, each timer node is held only by its
+nanoampere source, some 26 MOhm from VDD, and the Schmitt trigger that reads it is
+bistable over its hysteresis. Each timer now has a latch, a PMOS from VDD gated by its
+trigger's output, which holds an expired timer at VDD (about 90 kOhm) and loses to the
+reset in power-down. The step, step_range and supply benches also hold the entry timer at
+VDD with .ic for the transient's operating point, as the system and relight benches do.
+
+Stall at the flip of the entry timer
+------------------------------------
+The stall at the end of the entry delay came back when the wake-up moved: waking at
+0.2 ms or 0.27 ms instead of 0.5 ms, the transient stopped with "timestep too small" at
+the entry timer's flip (3.89 and 3.96 ms), naming the photodiode junction, or node HN
+with chgtol at 1e-14; with the step capped at 1 us it ran through. The flip is regenerative,
+and with 5 fF on each of its nodes it asked for femtosecond steps, in which the cathode
+node's Newton tolerance (0.1 mV on 2 pF) outweighed its charge tolerance. A gate of about
+0.1 pF (5 x 5 um NMOS) on each node of both Schmitt triggers slows the flip to tens of
+nanoseconds; wake-ups at 0.2, 0.27 and 0.35 ms then ran to their end at typical.
+
 Entry buffer running while awake
 --------------------------------
 To stop the buffer's tail from stepping the rail at each mode change we tried running it

@@ -25,10 +25,10 @@ pytest:
 
 # every configuration in signoff/, whole; the drawn core is built first
 signoff: tools layout model
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit $$?; \
-	done
+		$(SIGNOFF) run $$config || status=$$?; \
+	done; exit $$status
 
 # drawn core: build/layout/cav_core.gds and its picture doc/img/cav_core_layout.png
 layout:

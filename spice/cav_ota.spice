@@ -61,7 +61,11 @@ XMPC1 X1 VCP NP1T NP1T sg13_hv_pmos w=2u l=1u ng=1 ; load cascode, narrow to kee
 XMPC2 OUT VCP NP2T NP2T sg13_hv_pmos w=2u l=1u ng=1 ; matches XMPC1
 
 * Compensation
-XCC OUT VSS cap_cmim w=130u l=130u ; 25 pF, unity gain near 500 rad/s with the 0.5 nA pair
+* After a light step the cathode comes back at the loop crossover w_u, and the follower
+* passes the recharge current C_K dV w_u exp(-w_u t) into the chain. At 1 ms it is largest
+* for w_u near 1000 rad/s; halving w_u from about 420 rad/s brings a 4 pF diode within
+* 1 % by 0.66 ms instead of 1.11 ms (typical).
+XCC OUT VSS cap_cmim w=185u l=185u ; 50 pF, unity gain near 250 rad/s with the 0.5 nA pair
 
 * Power-down
 XMPDP PDB PD VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 ; inverter, small since it only switches gates

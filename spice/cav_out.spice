@@ -56,6 +56,15 @@ XMKS1 IN KAP KS1 VDDA sg13_hv_pmos w=1u l=10u ; one unit, 500 pA
 XMKS2 KS1 KAP VDDA VDDA sg13_hv_pmos w=1u l=10u ; lower half of the unit
 XMKC IBKA PD VSS VSS sg13_hv_nmos w=1u l=0.5u ; power-down clamp
 
+* Idle-line pull-up bias, 5 nA from the IBKA line
+* A released x10 or x1 line now rises at a limited rate, so the departing segment's current
+* fades over tens of microseconds and covers the entering x100 line's approach, during
+* which no segment carried current and IOUT fell a few picoamperes below zero.
+XMPN1 VPU IBKA PN1 VSS sg13_hv_nmos w=2u l=10u ; one IBKA unit, 5 nA
+XMPN2 PN1 IBKA VSS VSS sg13_hv_nmos w=2u l=10u ; lower half of the unit
+XMPD VPU VPU VDD VDD sg13_hv_pmos w=1u l=10u ; pull-up bias diode, 5 nA
+XMPZ VPU PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; pull-ups fully on in power-down
+
 * Entry buffer
 * After a segment is selected its gate line is driven to the level of IN by this
 * follower for about 0.3 ms before the line joins IN, so the array input shares no
@@ -125,7 +134,8 @@ XMMTN GM CONM IN VSS sg13_hv_nmos w=1u l=2u ; line to IN
 XMMTP GM CONMB IN VDD sg13_hv_pmos w=1u l=2u ; line to IN
 XMMBN GM FRM BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
 XMMBP GM FRMB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
-XMMU1 GM SELM VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
+XMMU1 GM SELM MU VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
+XMMU2 MU VPU VDD VDD sg13_hv_pmos w=4u l=10u ; pull-up limited to 20 nA
 XWGM GM VSS cparasitic c=50f
 
 * x1 segment control, as x100
@@ -148,7 +158,8 @@ XMLTN GLS CONL IN VSS sg13_hv_nmos w=1u l=2u ; line to IN
 XMLTP GLS CONLB IN VDD sg13_hv_pmos w=1u l=2u ; line to IN
 XMLBN GLS FRL BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
 XMLBP GLS FRLB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
-XMLU1 GLS SELL VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
+XMLU1 GLS SELL LU VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
+XMLU2 LU VPU VDD VDD sg13_hv_pmos w=0.3u l=50u ; pull-up limited to about 0.3 nA
 XWGL GLS VSS cparasitic c=20f
 
 * Logic wire loads

@@ -396,6 +396,33 @@ node's Newton tolerance (0.1 mV on 2 pF) outweighed its charge tolerance. A gate
 0.1 pF (5 x 5 um NMOS) on each node of both Schmitt triggers slows the flip to tens of
 nanoseconds; wake-ups at 0.2, 0.27 and 0.35 ms then ran to their end at typical.
 
+Step with a 4 pF photodiode
+---------------------------
+With 4 pF at each cathode the 1 to 10 nA step reached 1 % in 1.11 ms at typical and
+1.07 ms at slow_cold (step_range). The output overshot by 1.3 % near 0.87 ms; at 1.1 ms
+55 pA of the 101 pA excess at the input was the cathode's recharge current, C_K dV w_u
+exp(-w_u t), with a 52 mV dip recovering at about 420 rad/s. That current is largest at
+1 ms for w_u near 1000 rad/s, so we made the cathode loop slower rather than faster. We
+tried, at typical and slow_cold: 40 pF of compensation (0.97 and 0.92 ms), the OTA tail
+halved (0.98 and 0.95 ms; it also puts the folding sinks' mismatch at four times the pair
+current), both together (0.66 ms at typical), and 50 pF (0.66 and 0.63 ms). The OTA now
+has 50 pF (a 185 um square MIM), unity gain near 250 rad/s. The wake-up into high gain
+took 6.29 ms instead of 6.06 ms to 1 % (wake, typical), and its reading still holds
+(2.8 pA).
+
+Gap at a change into high gain
+------------------------------
+On a change into high gain the departing x10 or x1 line went to VDD within microseconds,
+while the entering x100 line needs about 40 us to come down from VDD to the rail before
+its segment conducts. In that gap no segment carried current, and the shared drain's slow
+fall took IOUT 17 pA below zero (system, typical). The released x10 and x1 lines now rise
+through pull-ups limited to 20 nA and 0.3 nA from a 5 nA bias diode on VDD (fully on in
+power-down), so the departing current fades over tens of microseconds and covers the gap:
+the lowest IOUT after a change into high gain is now +6 pA (low to high) and +1 nA
+(medium to high) at typical, and the changes out of high gain still carry at most 2.75 pC
+above their final value. The x100 line keeps its full pull-up, since a lingering x100
+current would put tens of picocoulombs above a lower mode's final value.
+
 Entry buffer running while awake
 --------------------------------
 To stop the buffer's tail from stepping the rail at each mode change we tried running it

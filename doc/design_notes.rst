@@ -416,12 +416,32 @@ On a change into high gain the departing x10 or x1 line went to VDD within micro
 while the entering x100 line needs about 40 us to come down from VDD to the rail before
 its segment conducts. In that gap no segment carried current, and the shared drain's slow
 fall took IOUT 17 pA below zero (system, typical). The released x10 and x1 lines now rise
-through pull-ups limited to 20 nA and 0.3 nA from a 5 nA bias diode on VDD (fully on in
-power-down), so the departing current fades over tens of microseconds and covers the gap:
+through pull-ups limited to 20 nA and 0.3 nA from a 5 nA bias diode on VDD (a switch on
+PDB pulls them fully in power-down), so the departing current fades over tens of
+microseconds and covers the gap:
 the lowest IOUT after a change into high gain is now +6 pA (low to high) and +1 nA
 (medium to high) at typical, and the changes out of high gain still carry at most 2.75 pC
-above their final value. The x100 line keeps its full pull-up, since a lingering x100
+above their final value. At slow_cold the x100 line takes about 75 us to reach the rail,
+and the x1 current is gone after about 20 us, since the line is kicked up when it leaves
+the array input, faster than its pull-up lifts it: low to high still dips to -12 pA there.
+2 pF more on the x1 line made it -20 pA. The x100 line keeps its full pull-up, since a lingering x100
 current would put tens of picocoulombs above a lower mode's final value.
+
+Power-down current through the pull-up bias
+-------------------------------------------
+The first cut of the limited pull-ups pulled their bias node to VSS in power-down, to turn
+them fully on. That node is the drain of the bias diode on VDD, so the diode conducted:
+the power-down current at fast_hot read 7.99 uA (``power``, schematic). The bias node now
+floats to VDD in power-down, where the diode carries nothing, and a PMOS on PDB beside each
+limited pull-up pulls its line fully. The power-down current is back to 2.9 nA.
+
+Shared drain clamped in power-down
+----------------------------------
+With the rail held up in power-down, the clamp from SH to VSS gave the open header's
+leakage a path through the idle units: 39.5 nA of power-down current at fast_hot in a CI
+run, against 2.9 nA without it. The cascode is off in power-down, so SH needs no clamp,
+and removing it also removed SH's fall from the edge into power-down: the lowest IOUT
+there went from -0.24 nA to +7 pA at typical, +0.2 pA at slow_cold.
 
 Entry buffer running while awake
 --------------------------------

@@ -422,8 +422,8 @@ microseconds and covers the gap:
 the lowest IOUT after a change into high gain is now +6 pA (low to high) and +1 nA
 (medium to high) at typical, and the changes out of high gain still carry at most 2.75 pC
 above their final value. At slow_cold the x100 line takes about 75 us to reach the rail,
-and the x1 current is gone after about 20 us, since the line is kicked up when it leaves
-the array input, faster than its pull-up lifts it: low to high still dips to -12 pA there.
+and the x1 current is gone after about 20 us, faster than its 0.3 nA pull-up alone would
+lift the line (what lifts it is not traced yet): low to high still dips to -12 pA there.
 2 pF more on the x1 line made it -20 pA. The x100 line keeps its full pull-up, since a lingering x100
 current would put tens of picocoulombs above a lower mode's final value.
 

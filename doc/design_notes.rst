@@ -412,36 +412,29 @@ took 6.29 ms instead of 6.06 ms to 1 % (wake, typical), and its reading still ho
 
 Gap at a change into high gain
 ------------------------------
-On a change into high gain the departing x10 or x1 line went to VDD within microseconds,
-while the entering x100 line needs about 40 us to come down from VDD to the rail before
-its segment conducts. In that gap no segment carried current, and the shared drain's slow
-fall took IOUT 17 pA below zero (system, typical). The released x10 and x1 lines now rise
-through pull-ups limited to 20 nA and 0.3 nA from a 5 nA bias diode on VDD (a switch on
-PDB pulls them fully in power-down), so the departing current fades over tens of
-microseconds and covers the gap:
-the lowest IOUT after a change into high gain is now +6 pA (low to high) and +1 nA
-(medium to high) at typical, and the changes out of high gain still carry at most 2.75 pC
-above their final value. At slow_cold the x100 line takes about 75 us to reach the rail,
-and the x1 current is gone after about 20 us, faster than its 0.3 nA pull-up alone would
-lift the line (what lifts it is not traced yet): low to high still dips to -12 pA there.
-2 pF more on the x1 line made it -20 pA. The x100 line keeps its full pull-up, since a lingering x100
-current would put tens of picocoulombs above a lower mode's final value.
+On a change into high gain the departing x10 or x1 line goes to VDD within microseconds,
+while the entering x100 line needs about 40 us (75 us at slow_cold) to come down from VDD
+to the rail before its segment conducts. In that gap no segment carries current, and the
+shared drain's slow fall takes IOUT 17 pA below zero (system, typical). We tried letting
+the released x10 and x1 lines rise through pull-ups limited to 20 nA and 0.3 nA from a
+5 nA bias diode on VDD, so that the departing current fades over tens of microseconds. The
+lowest IOUT after a change into high gain went to +6 pA (low to high) and +1 nA (medium to
+high) at typical, but stayed at -12 pA at slow_cold, where the x1 current was gone after
+about 20 us, faster than its pull-up alone would lift the line (not traced); 2 pF more on
+the x1 line made it -20 pA. The first cut of that bias also pulled its node to VSS in
+power-down, through the bias diode, and drew 7.99 uA there at fast_hot.
 
-Power-down current through the pull-up bias
--------------------------------------------
-The first cut of the limited pull-ups pulled their bias node to VSS in power-down, to turn
-them fully on. That node is the drain of the bias diode on VDD, so the diode conducted:
-the power-down current at fast_hot read 7.99 uA (``power``, schematic). The bias node now
-floats to VDD in power-down, where the diode carries nothing, and a PMOS on PDB beside each
-limited pull-up pulls its line fully. The power-down current is back to 2.9 nA.
-
-Shared drain clamped in power-down
-----------------------------------
-With the rail held up in power-down, the clamp from SH to VSS gave the open header's
-leakage a path through the idle units: 39.5 nA of power-down current at fast_hot in a CI
-run, against 2.9 nA without it. The cascode is off in power-down, so SH needs no clamp,
-and removing it also removed SH's fall from the edge into power-down: the lowest IOUT
-there went from -0.24 nA to +7 pA at typical, +0.2 pA at slow_cold.
+With the limited pull-ups we also left the shared drain SH free in power-down. Its clamp
+to VSS gives the open header's leakage a path through the idle units, 39.5 nA of
+power-down current at fast_hot against 2.9 nA without it, and its fall reaches IOUT at the
+edge into power-down (-0.24 nA; +7 pA at typical without it). Without the clamp, though,
+Newton found no operating point in the loops bench at every corner and in the model
+bench's compliance sweep at slow_cold, and with or without it the stress bench stopped
+with "timestep too small" at the light photodiode's junction at slow_cold, 13.6 ms and
+15.0 ms in, where power-down is entered during a wake-up. Putting the clamp back mended
+the model bench and lost the loops bench at typical. We withdrew both changes: the array
+is as in the CI run of d13e4e5, whose benches all converge and run to their end, and the
+rows of the lowest IOUT stay open.
 
 Entry buffer running while awake
 --------------------------------

@@ -34,13 +34,11 @@ XMZI IN PD VSS VSS sg13_hv_nmos w=0.3u l=4u ; array input to VSS in power-down
 * Output units, one shared cascode to IOUT
 * Every unit drain sits on SH, so no idle device faces IOUT. The drain junctions of all
 * 111 units (about 0.01 pA per um at 70 C) reach IOUT in every mode.
-* SH has no clamp in power-down, since the cascode is off there: pulled to VSS it gave the
-* open header's leakage a path through the idle units (37 nA at fast_hot), and its fall
-* reached IOUT below zero.
 XMH SH GH VDDA VDDA sg13_hv_pmos w=5000u l=13u ng=500 ; x100, 100 input units side by side
 XMM SH GM VDDA VDDA sg13_hv_pmos w=500u l=13u ng=50 ; x10, 10 input units
 XML SH GLS VDDA VDDA sg13_hv_pmos w=50u l=13u ng=5 ; x1, one input unit
 XMOC IOUT VCA SH SH sg13_hv_pmos w=40u l=0.5u ng=4 ; own well, W/L 80 for 10 uA at low V_SG
+XMZS SH PD VSS VSS sg13_hv_nmos w=0.3u l=16u ; shared drain to VSS in power-down, slowly
 * The filter sits at the pin and spreads the few femtocoulombs that a select edge couples
 * through the cascode junction: into the bare 100 kOhm load they were a 10 ns dip below zero.
 XCIO IOUT VSS cap_cmim w=26u l=26u ; 1.0 pF output filter, 0.1 us with the load
@@ -57,15 +55,6 @@ XMKD2 KD1 KAP VDDA VDDA sg13_hv_pmos w=10u l=10u ng=10 ; lower half of the ten-u
 XMKS1 IN KAP KS1 VDDA sg13_hv_pmos w=1u l=10u ; one unit, 500 pA
 XMKS2 KS1 KAP VDDA VDDA sg13_hv_pmos w=1u l=10u ; lower half of the unit
 XMKC IBKA PD VSS VSS sg13_hv_nmos w=1u l=0.5u ; power-down clamp
-
-* Idle-line pull-up bias, 5 nA from the IBKA line
-* A released x10 or x1 line now rises at a limited rate, so the departing segment's current
-* fades over tens of microseconds and covers the entering x100 line's approach, during
-* which no segment carried current and IOUT fell a few picoamperes below zero.
-* In power-down the bias diode carries nothing and a switch on PDB pulls each line fully.
-XMPN1 VPU IBKA PN1 VSS sg13_hv_nmos w=2u l=10u ; one IBKA unit, 5 nA
-XMPN2 PN1 IBKA VSS VSS sg13_hv_nmos w=2u l=10u ; lower half of the unit
-XMPD VPU VPU VDD VDD sg13_hv_pmos w=1u l=10u ; pull-up bias diode, 5 nA
 
 * Entry buffer
 * After a segment is selected its gate line is driven to the level of IN by this
@@ -136,9 +125,7 @@ XMMTN GM CONM IN VSS sg13_hv_nmos w=1u l=2u ; line to IN
 XMMTP GM CONMB IN VDD sg13_hv_pmos w=1u l=2u ; line to IN
 XMMBN GM FRM BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
 XMMBP GM FRMB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
-XMMU1 GM SELM MU VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
-XMMU2 MU VPU VDD VDD sg13_hv_pmos w=4u l=10u ; pull-up limited to 20 nA
-XMMU3 MU PDB VDD VDD sg13_hv_pmos w=0.3u l=2u ; full pull-up in power-down
+XMMU1 GM SELM VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
 XWGM GM VSS cparasitic c=50f
 
 * x1 segment control, as x100
@@ -161,9 +148,7 @@ XMLTN GLS CONL IN VSS sg13_hv_nmos w=1u l=2u ; line to IN
 XMLTP GLS CONLB IN VDD sg13_hv_pmos w=1u l=2u ; line to IN
 XMLBN GLS FRL BO VSS sg13_hv_nmos w=1u l=2u ; buffer switch
 XMLBP GLS FRLB BO VDD sg13_hv_pmos w=1u l=2u ; buffer switch
-XMLU1 GLS SELL LU VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
-XMLU2 LU VPU VDD VDD sg13_hv_pmos w=0.3u l=50u ; pull-up limited to about 0.3 nA
-XMLU3 LU PDB VDD VDD sg13_hv_pmos w=0.3u l=2u ; full pull-up in power-down
+XMLU1 GLS SELL VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in power-down
 XWGL GLS VSS cparasitic c=20f
 
 * Logic wire loads

@@ -12,11 +12,13 @@ KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# whole circuit at typical (wake-up, mode changes, dark to light), and the main plot
+# whole circuit at typical (wake-up, mode changes, dark to light), and the main plot; the
+# plot is drawn even when a row misses, and the target then fails with signoff's status
 SIM_BENCHES := wake system relight
 sim: tools layout model
-	$(SIGNOFF) sim signoff/cavlume.toml $(SIM_BENCHES) --corner typical --samples 0 -j 3 --out build/sim
-	$(PYTHON) -m cavlume.plot build/sim doc/img/system_typical.png
+	@status=0; $(SIGNOFF) sim signoff/cavlume.toml $(SIM_BENCHES) --corner typical --samples 0 -j 3 \
+		--out build/sim || status=$$?; \
+	$(PYTHON) -m cavlume.plot build/sim doc/img/system_typical.png || exit $$?; exit $$status
 
 test: pytest rules signoff
 

@@ -25,8 +25,10 @@ The review of the plan and what covers each finding are in
 [doc/design_notes.rst](doc/design_notes.rst), and the drawn core in
 [doc/core_layout.rst](doc/core_layout.rst). The datasheet, for a designer who uses the IP,
 is [doc/datasheet.rst](doc/datasheet.rst). The IP has no logic: GS2 and GS1 are decoded
-by transistors in cav_bias and the system bench covers the decode at every corner, so there
-is no logic bench, reset test or digital flow.
+by transistors in cav_bias, and the wake, system and stress benches cover the decode at
+every corner, so there is no logic bench, reset test or digital flow. The readout
+converter, its logic and the protected cathode inputs of the specification's second
+revision are not built yet; `signoff/pending` lists them.
 
 ## Pins
 
@@ -41,65 +43,104 @@ is no logic bench, reset test or digital flow.
 
 ## Results
 
-The figures below were made by one CI run (`.ci/run`) of revision 7a0f467 on a clean
-clone, which took 21 min 45 s and ended SIGNOFF PASS for both configurations; a later CI
-run of revision 48bceac (the datasheet and the records merged in) printed the same figures
-in 19 min 09 s. In
-`signoff run signoff/cavlume.toml` (configuration cavlume) the core (cav_core) is simulated
-on its extraction and every other block as its schematic. The bench and corner of each
-figure are named. What is still open is listed in `signoff/pending`.
+The figures below were made by one CI run (`.ci/run`) of revision 86dd7ff on a clean
+clone, with an empty HOME: it took 21 min 12 s on the 8 cores here (144 CPU-minutes) and
+ended SIGNOFF OPEN for configuration cavlume, with only rows of `signoff/pending` failing,
+and SIGNOFF PASS for configuration core. Only SIGNOFF PASS is signed off. In
+`signoff run signoff/cavlume.toml` the core (cav_core) is simulated on its extraction and
+every other block as its schematic. The bench and corner of each figure are named; where
+four figures stand, they are typical / slow_cold / slow_hot / fast_hot.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| dark_residual | within 50 pA, mean +/- 3 sigma | -34.8 to +29.4 pA | dark, typical at 70 C, 30 samples | met |
-| dark_residual_stretch | within 20 pA | -34.8 to +29.4 pA | dark, typical at 70 C, 30 samples | missed (stretch) |
-| cathode_match | within 10 mV, mean +/- 3 sigma | -5.6 to +6.3 mV | dark, typical at 70 C, 30 samples | met |
-| dark_gmin | at most 1 pA | 0.0065 pA worst (fast_hot) | dark, every corner at 70 C | met |
-| dark_typical (own row) | within 50 pA | 0.05 pA | dark, typical at 70 C, no mismatch | met |
-| function_typical | within 50 pA | 1.41 pA | system, typical | met |
-| function | within 50 pA | 1.41 / 1.17 / 10.31 / 13.90 pA | system, typical / slow_cold / slow_hot / fast_hot | met |
+| dark_residual | within 50 pA, mean +/- 3 sigma | -42.5 to +40.8 pA | dark, typical at 70 C, 30 samples | met |
+| dark_residual_stretch | within 20 pA | -42.5 to +40.8 pA | dark, typical at 70 C, 30 samples | missed (stretch) |
+| cathode_match | within 10 mV, mean +/- 3 sigma | -5.6 to +5.7 mV | dark, typical at 70 C, 30 samples | met |
+| dark_gmin | at most 1 pA | 0.011 pA worst (fast_hot) | dark, every corner at 70 C | met |
+| dark_typical (own row) | within 50 pA | 0.06 pA | dark, typical at 70 C, no mismatch | met |
+| function_typical | within 50 pA | -0.35 pA | system, typical | met |
+| function | within 50 pA | -0.35 / -0.75 / 10.31 / 13.90 pA | system, every corner | met |
 | gain_error | at most 3 % | 0.10 % worst (slow_hot) | transfer, every corner | met |
 | linearity | at most 1 % of full scale | 0.016 % worst (fast_hot) | transfer, every corner | met |
-| settling | at most 1 ms | 0.65 / 0.62 / 0.79 / 0.71 ms | step, typical / slow_cold / slow_hot / fast_hot | met |
-| phase_margin | at least 50 deg | 60.5 / 63.5 / 63.5 / 57.3 deg | loops, typical / slow_cold / slow_hot / fast_hot | met |
-| pd_skew (own row) | PD at most 0.1 V in a skewed 01 to 10 change | 1.5 / 1.3 / 1.6 / 1.7 mV | system, typical / slow_cold / slow_hot / fast_hot | met |
-| idd_dark | at most 8 uA | 2.64 uA | power, typical | met |
-| idd_off | at most 50 nA | 2.84 nA | power, fast_hot | met |
-| idd_off_light (own row) | at most 50 nA, 1 uA of light | 2.72 nA | power, fast_hot | met |
-| model_agreement | at most 2 % of reading | 0.050 / 0.029 / 0.110 / 0.253 % | model, typical / slow_cold / slow_hot / fast_hot | met |
-| x10_ratio (own row) | 9.8 to 10.2 | 10.0009 / 9.9997 / 9.9998 / 10.0132 | model, typical / slow_cold / slow_hot / fast_hot | met |
-| supply_step | at most 1 % | 2.82 / 3.49 / 2.87 / 2.27 % | supply, typical / slow_cold / slow_hot / fast_hot | missed (stretch) |
+| settling | at most 1 ms | 0.65 / 0.63 / 0.80 / 0.71 ms | step, every corner | met |
+| phase_margin | at least 50 deg | 60.5 / 63.5 / 63.5 / 57.3 deg | loops, every corner | met |
+| idd_dark | at most 8 uA | 2.63 uA | power, typical | met |
+| idd_off | at most 50 nA | 39.5 nA | power, fast_hot | met |
+| idd_off_light (own row) | at most 50 nA, 1 uA of light | 39.5 nA | power, fast_hot | met |
+| model_agreement | at most 2 % of reading | 0.058 / 0.022 / 0.119 / 0.256 % | model, every corner | met |
+| x10_ratio (own row) | 9.8 to 10.2 | 10.00 / 10.00 / 10.00 / 10.01 | model, every corner | met |
+| supply_step | at most 1 % | 2.24 / 2.52 / 2.10 / 1.84 % | supply, every corner | missed (stretch) |
+| pd_skew (own row) | PD at most 0.1 V in a skewed 01 to 10 change | 0.02 / 0.01 / 0.02 / 0.04 mV | system, every corner | met |
+| function_after_wake (own row) | within 50 pA, 9.4 ms after GS leaves 00 | 2.82 / 2.79 / -0.92 / 1.35 pA | wake, every corner | met |
+| wake_glitch_peak (own row) | IOUT at most 10.5 uA after waking into high gain | 1.003 uA worst | wake, every corner | met |
+| wake_glitch_low (own row) | IOUT at least 0 there | -8.8 / -8.6 / -6.7 / -9.5 nA | wake, every corner | open |
+| wake_glitch_charge (own row) | at most 10 pC above the final value | 1.57 pC worst (slow_hot) | wake, every corner | met |
+| mode_glitch_peak (own row) | IOUT at most 10.5 uA after a mode change | 1.91 uA worst (typical) | system, every corner | met |
+| mode_glitch_low (own row) | IOUT at least 0 there | -17 / -25 / -11 / +46 pA | system, every corner | open |
+| mode_glitch_charge (own row) | at most 10 pC above the final value | 3.73 pC worst (slow_hot) | system, every corner | met |
+| pd_glitch_peak (own row) | IOUT at most 10.5 uA after GS goes to 00 | 3.57 uA worst (fast_hot) | wake, every corner | met |
+| pd_glitch_low (own row) | IOUT at least 0 there | -0.24 / -0.33 / -0.38 / -0.23 nA | wake, every corner | open |
+| stress_end (own row) | the stress run reaches its end | reached | stress, every corner | met |
+| stress_pd (own row) | PD at most 0.1 V outside the windows after 00 | 0.05 mV worst (fast_hot) | stress, every corner | met |
+| stress_end_error (own row) | within 1 % 10 ms after the last change | +0.027 / +0.031 / -0.005 / -0.0001 % | stress, every corner | met |
+| settling_4pf (own row) | 1 to 10 nA step to 1 % within 1 ms with 4 pF | 0.66 / 0.63 / 0.80 / 0.72 ms | step_range, every corner | met |
+| phase_margin_range (own row) | at least 50 deg with 0.5 pF and 4 pF | 60.5 / 63.5 / 63.5 / 57.3 deg | loops_range, every corner | met |
+
+The three rows of the lowest IOUT are open, each with its attempts, in `signoff/pending`:
+IOUT dips a few nanoamperes below zero for a few nanoseconds at the end of the entry delay
+after a wake-up, tens of picoamperes below zero while the x100 line comes down after a
+change into high gain, and a few hundred picoamperes as the shared drain falls after the
+edge into power-down. The peak and charge rows hold at every edge. The dark residual's
+spread grew from -34.8 / +29.4 pA (CI run of 7a0f467) to -42.5 / +40.8 pA since the entry
+delay and the array's power-down changes were built; we have not traced how much of that
+is the 30 samples drawn anew for the longer device list. The power-down current grew from
+2.8 nA to 39.5 nA at fast_hot: with the array rail held up in power-down, the open
+header's leakage runs through the idle units into the shared drain's clamp (design notes,
+"Gap at a change into high gain").
 
 The drawn core's own configuration, `signoff/core.toml`, is in the same CI run: DRC with
 no violation in the kit's deck, an LVS match, and its row, the subtraction error at S
-(within 10 pA), at 0.67 / 0.32 / 0.32 / 1.93 pA at typical / slow_cold / slow_hot /
-fast_hot, all at 70 C. The three planted circuit faults of `signoff/cavlume.toml` are
-caught in that run: the core's inputs swapped at its instance (dark_typical reads
--999.8 pA) and the dark cascode drawn onto S in the layout script (+1958.9 pA) fail the
-dark_typical row, and the x10 output stack drawn nine units wide fails the x10_ratio row
-through the model bench's fitted x10 gain (9.00 to 9.01 at every corner). The planted
-layout fault of `signoff/core.toml` (a cascode well drawn on VDD) fails LVS.
+(within 10 pA). The three planted circuit faults of `signoff/cavlume.toml` are caught in
+that run (the core's inputs swapped at its instance and the dark cascode drawn onto S fail
+dark_typical, and the x10 output stack drawn nine units wide fails x10_ratio), and the
+planted layout fault of `signoff/core.toml` (a cascode well drawn on VDD) fails LVS.
 
 Recorded figures (not locked), from the same run unless named:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| wake from power-down to 1 %, ms (system; target 5) | 5.92 | 5.99 | 5.61 | 4.75 |
-| slowest mode change to 1 %, ms (system) | 1.01 | 0.92 | 1.09 | 1.14 |
-| dark to light, ms (system) | 5.35 | 5.11 | 6.50 | 5.83 |
-| lowest cathode voltage, V (system) | -0.011 | -0.013 | -0.009 | -0.008 |
-| fall 10 nA to 1 nA, ms (step) | 3.04 | 2.90 | 4.25 | 3.56 |
-| release from 2 uA, ms (step) | 5.90 | 5.50 | 4.37 | 6.33 |
+| wake from power-down to 1 %, ms (wake; target 5) | 6.29 | 6.34 | 5.09 | 5.15 |
+| slowest mode change to 1 %, ms (system) | 1.58 | 1.48 | 1.77 | 1.74 |
+| last change of the stress sequence to 1 %, ms (stress) | 5.06 | 5.18 | 3.73 | 3.56 |
+| dark to light, ms (relight, `signoff sim` of 86dd7ff) | 5.47 | 5.23 | 6.58 | 5.92 |
+| lowest cathode voltage, V (wake) | -0.011 | -0.013 | -0.009 | -0.008 |
+| fall 10 nA to 1 nA, ms (step) | 3.39 | 3.23 | 4.51 | 3.90 |
+| release from 2 uA, ms (step) | 5.08 | 4.56 | 2.89 | 5.77 |
+| cathode dip of the 1 to 10 nA step with 4 pF, mV (step_range) | 52.8 | 49.1 | 50.8 | 50.6 |
 | output shift for a 10 % IBIAS step, peak, % (supply) | 3.98 | 4.33 | 3.99 | 3.58 |
 | eq A distance from its floor at 1 uA / ceiling at the least current, mV (loops) | 296 / 631 | 209 / 847 | 262 / 599 | 388 / 410 |
-| least low-frequency loop gain (loops) | 4062 | 3973 | 3995 | 1565 |
-| system bench run time in that CI run, s | 748 | 753 | 644 | 674 |
-| array leakage into IOUT, low / high gain, no signal, pA (block_out, `signoff sim`, budget 100) | 1.2 / 3.9 | 0.05 / 1.3 | 123 / 114 | 155 / 139 |
-| array full-scale compliance in low gain, V (block_out, `signoff sim`) | 2.26 | 1.89 | 1.91 | 2.64 |
+| least low-frequency loop gain (loops) | 4062 | 3973 | 3995 | 1581 |
+| array leakage into IOUT, low / high gain, no signal, pA (block_out, `signoff sim` of 86dd7ff, budget 100) | 1.2 / 3.9 | 0.05 / 1.3 | 123 / 114 | 155 / 139 |
+| array full-scale compliance in low gain, V (block_out, `signoff sim` of 86dd7ff) | 2.26 | 1.89 | 1.91 | 2.64 |
 
-The glitches on IOUT at the GS edges last microseconds: up to 1.4 uA at a mode change and
-24 uA at wake-up at typical, 27 uA at fast_hot (system), when the selected gate line starts
-from VSS. The
+The wake and system benches print a table of every GS edge (its modes, the peak, lowest
+and final IOUT, the charge above the final value and the time to 1 %) and write it to
+`glitch_table.txt` in the run folder; the design notes hold the table at typical.
+
+Run time of each bench in that CI run, summed over its corners (and the dark bench's 30
+samples), from the times of its run files. Each ngspice run takes one thread, so this is
+also its CPU time; the stress bench is the longest.
+
+| Bench | s | Bench | s |
+|---|---|---|---|
+| stress | 2277 | dark | 714 |
+| loops_range | 1122 | system | 680 |
+| loops | 829 | step | 569 |
+| wake | 765 | power | 409 |
+| supply | 398 | transfer | 295 |
+| model | 244 | step_range | 162 |
+
+The
 block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`, `block_out`,
 `block_match`) print the figures of each block that no row locks; `signoff run` skips
 them, so they are run with `signoff sim signoff/cavlume.toml BENCH --corner CORNER`
@@ -211,7 +252,7 @@ scipy, matplotlib, pytest and the klayout module; `.ci/run` installs the Python 
 | `spice/` | one block a file: cav_ota, cav_eqn, cav_eqp, cav_chains, cav_x10, cav_out, cav_bias, and the levels cav_core and cav_top |
 | `layout/` | the core's layout script: device table, placement table, wiring |
 | `model/` | the Verilog-A model of cav_top |
-| `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture, and the model's fixture for the records), the crossings configurations and the operating-point guesses; `cav_top_open.spice` and `cav_nodeset*.spice` are generated (see above), `cav_nodeset_seed.spice` is hand-written |
+| `bench/` | ngspice decks, the bench sources (photodiode, IBIAS source, fixture, and the model's fixture for the records), the crossings configurations and the operating-point guesses; `cav_top_open.spice` and `cav_nodeset*.spice` are generated (see above), `stress_sequence.spice` is generated by `python3 -m cavlume.stress` (seed 1729), `cav_nodeset_seed.spice` is hand-written |
 | `cavlume/` | measurements (numpy, scipy) that turn the decks' vectors into figures, the model bench (its decks, fits and comparison), the records on the model, the main plot and the datasheet's plots, our rule measurement on the layout, and the generators of the loops bench netlist and the starting guesses |
 | `tests/` | pytest tests of the measurements; `tests/cases` holds their input files, `tests/faults` the planted faults |
 | `signoff/` | the sign-off configurations (cavlume, and core for the drawn core), the locked limits (an unchanged copy) and the pending list |

@@ -137,12 +137,12 @@ These are the conditions of every bench (the fixture of the sign-off configurati
 Electrical characteristics
 --------------------------
 
-The figures below come from one CI run of revision 7a0f467 on a clean clone (``signoff run
+The figures below come from one CI run of revision 86dd7ff on a clean clone (``signoff run
 signoff/cavlume.toml`` and ``signoff/core.toml``), the run that the project's Results table
-names. Every bench of that run simulates
-the core on its extraction (capacitance only) and the other blocks as schematics; this is
-"extracted core" below. A row holds at every corner unless a corner is named; the dark
-rows are at 70 C.
+names. Every bench of that run simulates the core on its extraction (capacitance only) and
+the other blocks as schematics; this is "extracted core" below. A row holds at every corner
+unless a corner is named; the dark rows are at 70 C. The rows of IOUT at the GS edges are
+under Design, "IOUT through the edges".
 
 .. list-table::
    :header-rows: 1
@@ -156,37 +156,37 @@ rows are at 70 C.
      - Run
    * - Dark residual, mean +/- 3 sigma (dark_residual)
      - within 50 pA
-     - -34.8 to +29.4 pA
+     - -42.5 to +40.8 pA
      - typical, 30 samples
      - extracted core
      - CI, dark
    * - Dark residual, stretch (dark_residual_stretch)
      - within 20 pA
-     - -34.8 to +29.4 pA, missed
+     - -42.5 to +40.8 pA, missed
      - typical, 30 samples
      - extracted core
      - CI, dark
    * - Dark residual without mismatch (dark_typical)
      - within 50 pA
-     - +0.05 pA
+     - +0.06 pA
      - typical
      - extracted core
      - CI, dark
    * - Cathode match KL - KD, mean +/- 3 sigma (cathode_match)
      - within 10 mV
-     - -5.6 to +6.3 mV
+     - -5.6 to +5.7 mV
      - typical, 30 samples
      - extracted core
      - CI, dark
    * - Residual shift with gmin and abstol 100 times tighter (dark_gmin)
      - at most 1 pA
-     - 0.0065 pA worst
+     - 0.011 pA worst
      - all four
      - extracted core
      - CI, dark
    * - Input-referred error at 1 nA, worst mode (function_typical, function)
      - within 50 pA
-     - 1.41 / 1.17 / 10.31 / 13.90 pA
+     - -0.35 / -0.75 / 10.31 / 13.90 pA
      - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, system
@@ -204,7 +204,7 @@ rows are at 70 C.
      - CI, transfer
    * - Settling, 1 to 10 nA in high gain, to 1 % (settling)
      - at most 1 ms
-     - 0.65 / 0.62 / 0.79 / 0.71 ms
+     - 0.65 / 0.63 / 0.80 / 0.71 ms
      - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, step
@@ -216,31 +216,31 @@ rows are at 70 C.
      - CI, loops
    * - PD during a skewed 01 to 10 change (pd_skew)
      - at most 0.1 V
-     - 1.5 / 1.3 / 1.6 / 1.7 mV
+     - 0.02 / 0.01 / 0.02 / 0.04 mV
      - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, system
    * - Supply current in the dark, high gain (idd_dark)
      - at most 8 uA
-     - 2.64 uA
+     - 2.63 uA
      - typical
      - extracted core
      - CI, power
    * - Supply current in power-down (idd_off)
      - at most 50 nA
-     - 2.84 nA
+     - 39.5 nA
      - fast_hot
      - extracted core
      - CI, power
    * - Power-down current with 1 uA of light (idd_off_light)
      - at most 50 nA
-     - 2.72 nA
+     - 39.5 nA
      - fast_hot
      - extracted core
      - CI, power
    * - Output shift after a 100 mV supply step, stretch (supply_step)
      - at most 1 %
-     - 2.82 / 3.49 / 2.87 / 2.27 %, missed
+     - 2.24 / 2.52 / 2.10 / 1.84 %, missed
      - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, supply
@@ -252,16 +252,52 @@ rows are at 70 C.
      - CI, core_sub (core configuration)
    * - Model against the transistors, 100 pA to 10 nA (model_agreement)
      - at most 2 % of reading
-     - 0.050 / 0.029 / 0.110 / 0.253 %
+     - 0.058 / 0.022 / 0.119 / 0.256 %
      - typical / slow_cold / slow_hot / fast_hot
      - model against extracted core
      - CI, model
    * - Gain of the x10 stage as the model bench fits it (x10_ratio, own row)
      - 9.8 to 10.2
-     - 10.0009 / 9.9997 / 9.9998 / 10.0132
+     - 10.00 / 10.00 / 10.00 / 10.01
      - typical / slow_cold / slow_hot / fast_hot
      - schematic
      - CI, model
+   * - Error 9.4 ms after GS leaves 00, high gain, 1 nA (function_after_wake, own row)
+     - within 50 pA
+     - 2.82 / 2.79 / -0.92 / 1.35 pA
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, wake
+   * - Stress run reaches its end (stress_end, own row)
+     - reached
+     - reached
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, stress
+   * - PD outside the windows after 00 in the stress run (stress_pd, own row)
+     - at most 0.1 V
+     - 0.05 mV worst
+     - fast_hot
+     - extracted core
+     - CI, stress
+   * - Output 10 ms after the stress run's last change (stress_end_error, own row)
+     - within 1 %
+     - +0.027 / +0.031 / -0.005 / -0.0001 %
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, stress
+   * - 1 to 10 nA step to 1 % with 4 pF (settling_4pf, own row)
+     - at most 1 ms
+     - 0.66 / 0.63 / 0.80 / 0.72 ms
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, step_range
+   * - Least margin with 0.5 and 4 pF (phase_margin_range, own row)
+     - at least 50 deg
+     - 60.5 / 63.5 / 63.5 / 57.3 deg
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, loops_range
 
 The same run recorded these figures, which no row locks:
 
@@ -273,58 +309,62 @@ The same run recorded these figures, which no row locks:
      - slow_cold
      - slow_hot
      - fast_hot
-   * - Wake-up from power-down to within 1 %, ms (system)
-     - 5.92
-     - 5.99
-     - 5.61
-     - 4.75
+   * - Wake-up from power-down to within 1 %, ms (wake)
+     - 6.29
+     - 6.34
+     - 5.09
+     - 5.15
    * - Slowest change between gain modes to within 1 %, ms (system)
-     - 1.01
-     - 0.92
-     - 1.09
-     - 1.14
-   * - Dark to 1 nA of light, to within 1 %, ms (system)
-     - 5.35
-     - 5.11
-     - 6.50
-     - 5.83
-   * - Fall from 10 nA to 1 nA to within 1 %, ms (step)
-     - 3.04
-     - 2.90
-     - 4.25
+     - 1.58
+     - 1.48
+     - 1.77
+     - 1.74
+   * - Last change of the stress sequence to within 1 %, ms (stress)
+     - 5.06
+     - 5.18
+     - 3.73
      - 3.56
+   * - Dark to 1 nA of light, to within 1 %, ms (relight, ``signoff sim`` of 86dd7ff)
+     - 5.47
+     - 5.23
+     - 6.58
+     - 5.92
+   * - Fall from 10 nA to 1 nA to within 1 %, ms (step)
+     - 3.39
+     - 3.23
+     - 4.51
+     - 3.90
    * - Release from 2 uA of light to within 1 % at 1 nA, ms (step)
-     - 5.90
-     - 5.50
-     - 4.37
-     - 6.33
+     - 5.08
+     - 4.56
+     - 2.89
+     - 5.77
    * - Peak output shift for a 10 % IBIAS step, % (supply)
      - 3.98
      - 4.33
      - 3.99
      - 3.58
-   * - Lowest cathode voltage through the system run, V (system)
+   * - Lowest cathode voltage through the wake-up, V (wake)
      - -0.011
      - -0.013
      - -0.009
      - -0.008
 
-IOUT carries short glitches at the GS edges: up to 1.4 uA for microseconds at a mode change
-and 24 uA at wake-up at typical, 27 uA at fast_hot (system, extracted core). A reader that samples IOUT
-should wait for the settling times above. The output array's own leakage into IOUT with no
-signal is 1.2 pA in low gain at typical and 155 pA at fast_hot (``signoff sim
-signoff/cavlume.toml block_out``, schematic), 16 pA at the input in low gain.
+IOUT moves at the GS edges by at most 3.6 uA for microseconds, and carries at most 3.8 pC
+above its final value after any edge (Design, "IOUT through the edges"). A reader that
+samples IOUT should wait for the settling times above. The output array's own leakage into
+IOUT with no signal is 1.2 pA in low gain at typical and 155 pA at fast_hot (``signoff sim
+signoff/cavlume.toml block_out`` of 86dd7ff, schematic), 16 pA at the input in low gain.
 
 Typical curves
 --------------
 
-``make datasheet`` made the four plots below: it runs each bench at typical with ``signoff
-sim signoff/cavlume.toml BENCH --corner typical`` into build/datasheet/ (the dark bench
-with ``--samples 30``, the other three with ``--samples 0``), each on the extracted core,
-and then ``python3 -m cavlume.sheet`` draws them; with ``make -j2 datasheet`` this takes
-16 to 26 minutes, by the machine's other load, mostly the system bench and the dark
-bench's samples. Where the CI run records the same figure (the residual spread, the
-settling, fall and wake-up times), both agree.
+The four plots below come from the transfer, step, wake and dark benches at typical, each
+on the extracted core, run with ``signoff sim signoff/cavlume.toml BENCH --corner typical``
+into build/datasheet/ at revision 86dd7ff (the dark bench with ``--samples 30``, the others
+with ``--samples 0``) and drawn by ``python3 -m cavlume.sheet``, as ``make datasheet`` does.
+Where the CI run of 86dd7ff records the same figure (the residual spread, the settling,
+fall and wake-up times), both agree.
 
 .. figure:: img/transfer_modes.png
 
@@ -335,18 +375,19 @@ settling, fall and wake-up times), both agree.
 .. figure:: img/dark_residual.png
 
    Dark residual and cathode match over the 30 mismatch samples of row dark_residual (dark
-   bench, typical at 70 C, extracted core): -34.8 to +29.4 pA, mean -2.7 pA, sigma 10.7 pA.
+   bench, typical at 70 C, extracted core): -42.5 to +40.8 pA, mean -0.85 pA, sigma 13.9 pA.
 
 .. figure:: img/step_high.png
 
    Light step from 1 to 10 nA and back in high gain (step bench, typical, extracted core):
-   0.65 ms to 1 % after the rise, 3.04 ms after the fall.
+   0.65 ms to 1 % after the rise, 3.39 ms after the fall.
 
 .. figure:: img/wake_up.png
 
-   The first 11 ms of the system bench (typical, extracted core): power-down until 1 ms,
-   then high gain at 1 nA. The output is off scale until about 3.1 ms and within 1 % after
-   5.92 ms.
+   The wake bench (typical, extracted core): power-down until 1 ms, then high gain at
+   1 nA. No segment is selected until the entry delay ends near 4.7 ms; the output is
+   within 1 % 6.29 ms after GS leaves 00. The spike at the start is the supply ramp, before
+   PD asserts.
 
 Photodiode
 ----------
@@ -388,7 +429,8 @@ that current is about
    C_K x dV x w_u x exp(-w_u t)
 
 with C_K the cathode capacitance and dV the dip. It reaches IOUT at the full gain and reads
-as a slow tail above the final value. In the 4 pF run the cathode returns at about 420 rad/s,
+as a slow tail above the final value. In the 4 pF run with the OTA's former 25 pF of
+compensation the cathode returns at about 420 rad/s,
 its recharge current C_K dV_K/dt is 57 pA (0.57 % of the 10 nA) 1 ms after the step, and
 from 2 ms after the step the tail equals it. The dip hardly depends on C_K (50 mV with
 16 pF), so the tail grows with it. With 16 pF the recharge current is 237 pA (2.4 %) at
@@ -406,6 +448,16 @@ and the residual.
 Results at the ends of the range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The figures above, with the OTA's former 25 pF of compensation, left the 4 pF step at
+1.11 ms at typical and 1.07 ms at slow_cold: the output overshot by 1.3 % near 0.87 ms and
+came back inside 1 % at 1.11 ms, when 55 pA of the 101 pA excess at the input was the
+cathode's recharge. That recharge at 1 ms is largest for w_u near 1000 rad/s, so we made
+the cathode loop slower: each cathode OTA now has 50 pF, which halves w_u, and the 4 pF
+step settles in 0.66 ms at typical (Design notes, "Step with a 4 pF photodiode"). A slower
+loop also moves its second pole further from the crossover, and the locked rows hold with
+it (see Electrical characteristics). In the CI run of 86dd7ff, with the core on its
+extraction and the other blocks as schematics:
+
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
@@ -418,35 +470,26 @@ Results at the ends of the range
      - fast_hot
    * - 1 to 10 nA step to 1 % with 4 pF (settling_4pf)
      - at most 1 ms
-     - 1.11 ms, missed
-     - 1.07 ms, missed
-     - 0.79 ms
-     - 0.70 ms
+     - 0.66 ms
+     - 0.63 ms
+     - 0.80 ms
+     - 0.72 ms
    * - Least margin of every loop with 0.5 and 4 pF (phase_margin_range)
      - at least 50 deg
      - 60.5 deg
-     - no operating point
-     - no operating point
+     - 63.5 deg
+     - 63.5 deg
      - 57.3 deg
+   * - Cathode dip of that step with 4 pF (record)
+     - none
+     - 52.8 mV
+     - 49.1 mV
+     - 50.8 mV
+     - 50.6 mV
 
-These come from ``signoff sim signoff/cavlume.toml BENCH --corner CORNER --samples 0``,
-outside CI, with the core on its extraction and the other blocks as schematics: step_range
-at revision 2b36744 at all four corners, loops_range at 66f9968 at typical and fast_hot,
-and the 16 pF runs at 66f9968 at typical. The 16 pF loops run found no operating point at
-the greatest current, so only its least-current margins are quoted. The least margin at
-both ends of the range is the level-shift loop's at the greatest current, the same with
-0.5 and 4 pF. The cathode figures above come from the same step_range and loops_range runs
-at typical.
-
-At typical and slow_cold the 4 pF step misses its millisecond. At typical the output
-overshoots by 1.3 % near 0.87 ms after the step and comes back inside 1 % at 1.11 ms. At
-1.1 ms the excess at the input is 101 pA, of which 55 pA is the cathode's recharge and the
-rest the chain's own overshoot, which decays in about 0.3 ms. At 70 C the chain rises more
-slowly and peaks lower (0.76 % at slow_hot, 0.91 % at fast_hot), so the output enters the
-band on its rise and stays there. At slow_cold and slow_hot the loops bench found no
-operating point from its starting guesses, and the nominal loops bench fails in the same
-way there, so the margin with 4 pF is not known at those corners. Both rows stand in the
-open items.
+The least margin at both ends of the range is the level-shift loop's at the greatest
+current, the same with 0.5 and 4 pF. The 16 pF figures above are from ``signoff sim`` at
+typical with the former compensation, outside CI.
 
 Design
 ------
@@ -482,8 +525,10 @@ Supply and devices
 Every transistor is an sg13_hv MOS, the kit's thick-oxide device for a 3.3 V supply; the
 thin-oxide MOS is for 1.2 V logic. Our supply reaches 3.6 V, and the power-down clamps,
 the mode logic and the gates parked at VDD or VSS all stand across the full supply. The
-only passives are MIM capacitors: 14 pF on S, 25 pF in each cathode OTA, 5.8 pF in each
-equaliser, and 1 to 2 pF for the timers and the replica loop. The IP has no resistor; every
+only passives are MIM capacitors: 14 pF on S, 50 pF in each cathode OTA, 5.8 pF in each
+equaliser, 1 pF at IOUT, and 1 to 2 pF for the timers and the replica loop. The schematics
+also carry estimated wire loads and, on the array rail, the 7 pF of its NWell, which the
+kit does not model. The IP has no resistor; every
 bias line comes from IBIAS through mirrors in cav_bias.
 
 The sizes follow a few rules, each stated beside its device in the netlists:
@@ -602,9 +647,12 @@ Currents after the x10 count a tenth at the input, and the IBKA copy's error sca
 of IBPED to IBKA in cav_bias, about 2 % of the 50 pA keep-alive (1.0 pA), and the cathode
 match, whose 2.0 mV sigma moves the dark diode's current by about 0.5 pA. The mobility terms
 add under 0.3 pA each. Together, as a root sum of squares, that is a sigma of 10.9 pA, or
-+/- 33 pA at 3 sigma. The 30-sample mismatch run measured a sigma of 10.7 pA and a mean of
--2.7 pA, so -34.8 to +29.4 pA against the 50 pA of row dark_residual (dark bench, typical at
-70 C, extracted core). The core's own systematic error at S is held to 10 pA by its own row
++/- 33 pA at 3 sigma. The 30-sample mismatch run of revision 7a0f467 measured a sigma of
+10.7 pA and a mean of -2.7 pA. Since the entry delay and the array's power-down changes
+were built it measures a sigma of 13.9 pA and a mean of -0.85 pA, so -42.5 to +40.8 pA
+against the 50 pA of row dark_residual (dark bench, typical at 70 C, extracted core, CI run
+of 86dd7ff). The samples are drawn anew when the device list grows, and we have not traced
+how much of the change is sampling. The core's own systematic error at S is held to 10 pA by its own row
 (sub_error, 0.67 pA at typical).
 
 The light mirror, the dark flip and the x10 give most of the spread. The 20 pA stretch goal
@@ -629,12 +677,19 @@ it three ways:
   0.54 V above the array rail, which a diode header holds below VDD (Design review, R13 and
   R17).
 
-In power-down the header opens and the rail, the gate lines, the shared node and the cascode
-gate go to VSS, as do the cathodes and the follower gates, so light circulates through the
-cathode clamps and draws nothing from VDD. What remains at IOUT is the drain junction of the
-111 array units on the shared node: 155 pA in low gain at fast_hot (block_out, schematic),
-over our own 100 pA budget though only 16 pA at the input (Design notes, "Idle array
-units").
+In power-down the header opens and the array rail is left where the open header's
+leakage holds it; both cascode gates go to VDD through a weak switch, the gate lines stay
+at VDD, and the shared node and the array input go to VSS. The cathodes and the follower
+gates go to VSS as well, so light circulates through the cathode clamps and draws nothing
+from VDD. The rail stays up because the gate lines face it through up to 300 pF of gate
+oxide: pulled to VSS, it kicked the lines 2 V above VDD at wake-up and discharged the array
+into IOUT (24 uA) as PD asserted (Design notes, "Rail pulled to VSS in power-down"). The
+price is the power-down current: the open header's leakage runs through the idle units
+into the shared node's clamp, 39.5 nA at fast_hot against the 50 nA limit (power, CI run
+of 86dd7ff). What remains at IOUT is the drain junction of the 111 array units on the
+shared node: 155 pA in low gain at fast_hot (block_out, ``signoff sim`` of 86dd7ff,
+schematic), over our own 100 pA budget though only 16 pA at the input (Design notes, "Idle
+array units").
 
 Wake-up and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -644,15 +699,61 @@ themselves carry only picoamperes to charge them. At the rising edge of PDB, cav
 100 nA to the pedestal line for about 0.5 ms, so each chain carries about 25 nA, and gives
 the equalisers 41 times their tail. For about 1 ms it holds the follower gates at a live
 replica of their working voltage and S at IBLS, the x10 cascode bias, just above S's own
-level. The output then comes within 1 % 5.92 ms after GS leaves 00 (system, typical,
-extracted core). Our target of 5 ms is not met yet: the dark chain relaxes from the boost in
-two steps of about 0.6 and 0.5 ms (Design notes, "Wake-up at the cold corner"), and the
-output dips 6 % below its final value near 4.7 ms (the wake-up plot above).
+level. No array segment is selected before an entry delay of about 3.5 ms has passed (a
+1 nA timer into 1.7 pF with a Schmitt trigger), so IOUT stays near zero while the chains
+settle instead of running to its compliance. The output then comes within 1 % 6.29 ms after
+GS leaves 00 at typical, 6.34, 5.09 and 5.15 ms at slow_cold, slow_hot and fast_hot (wake,
+CI run of 86dd7ff, extracted core). Our target of 5 ms is not met yet (Design notes,
+"Wake-up at the cold corner").
 
 A change between gain modes selects a new segment of the array. For about 0.4 ms a follower
 of the array input drives the new segment's gate line before the line joins the input, so
 the 100 pF of the x100 gates does not share its charge with the input (Design review,
-R18). The slowest change settles to 1 % in 1.01 ms (system, typical, extracted core).
+R18). The follower runs only inside that window. The slowest change settles to 1 % in
+1.58 ms at typical and 1.77 ms at slow_hot (system, same run).
+
+IOUT through the edges
+~~~~~~~~~~~~~~~~~~~~~~
+
+A converter or an autorange behind IOUT sees the edges of GS. The wake and system benches
+print, for each edge, the highest and lowest IOUT and the charge delivered above the final
+value; rows of our own hold the worst edge at every corner (same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Highest IOUT, uA
+     - Lowest IOUT
+     - Charge above final, pC
+   * - GS leaves 00 into high gain, 1 nA (wake)
+     - 1.003 worst
+     - -8.8 / -8.6 / -6.7 / -9.5 nA, open
+     - 1.57 worst (slow_hot)
+   * - change between gain modes, 1 nA (system)
+     - 1.91 worst
+     - -17 / -25 / -11 / +46 pA, open
+     - 3.73 worst (slow_hot)
+   * - high gain to 00 (wake)
+     - 3.57 worst (fast_hot)
+     - -0.24 / -0.33 / -0.38 / -0.23 nA, open
+     - 3.81 worst (slow_hot)
+
+Lowest IOUT figures are typical / slow_cold / slow_hot / fast_hot. IOUT stays below
+10.5 uA and within 10 pC of charge at every edge. It goes slightly below zero at three
+kinds of edge, always while no segment conducts: a few nanoseconds as the select edges
+arrive at the end of the entry delay, tens of microseconds while the x100 line comes down
+to the rail after a change into high gain, and the shared drain's fall after the edge into
+power-down. These three rows are open in the sign-off's pending list with their attempts.
+A 1 pF filter at IOUT inside the array spreads the fast edges.
+
+The IP survives any sequence of GS codes. The stress bench drives GS from a seeded
+pseudo-random sequence (seed 1729, 16 drawn changes after a burst of ten GS2 toggles,
+holds of 10 us to 1 ms, the two bits up to 1 us apart in either order, codes shorter than
+the entry window, both bits changing together, and GS changing during a wake-up). At every
+corner it runs to its end, PD stays within 0.05 mV outside the windows after 00, and
+10 ms after its last change the output is within 0.031 % of its level before the sequence
+(stress, same run); it is within 1 % 3.6 to 5.2 ms after that change.
 
 Drawn core
 ~~~~~~~~~~
@@ -687,12 +788,10 @@ on the model".
 Open items
 ----------
 
-The sign-off's pending list holds what is not met yet: our 5 ms wake-up target (5.92 ms
-at typical, 5.99 ms at slow_cold and 5.61 ms at slow_hot; met at fast_hot with 4.75 ms)
-and our 100 pA budget for the array's leakage into IOUT at fast_hot (155 pA). The stretch
-rows dark_residual_stretch and supply_step are missed and gate nothing.
-
-Two rows of our own at the ends of the photodiode range are open as well. The 1 to 10 nA
-step with 4 pF settles in 1.11 ms at typical and 1.07 ms at slow_cold against 1 ms
-(settling_4pf), and the margin row with 0.5 and 4 pF (phase_margin_range) has no figure at
-slow_cold and slow_hot, where the loops bench finds no operating point (see Photodiode).
+The sign-off's pending list holds what is not met yet: our 5 ms wake-up target (6.29 ms
+at typical, 6.34 ms at slow_cold, 5.09 ms at slow_hot and 5.15 ms at fast_hot), our 100 pA
+budget for the array's leakage into IOUT at fast_hot (155 pA), and the three rows of the
+lowest IOUT at the GS edges (see IOUT through the edges). The stretch rows
+dark_residual_stretch and supply_step are missed and gate nothing. The protected cathode
+inputs, the readout converter and its logic of the specification's second revision are
+not built yet.

@@ -315,13 +315,13 @@ Glitches at the GS edges
 The wake and system benches print a table of each GS edge: the modes, the highest, lowest
 and final IOUT, the charge above the final value and the time to 1 % (into power-down, 1 %
 of the level before the edge, since the final level is near zero). The post also writes it
-to ``glitch_table.txt`` in the run folder. At typical on the extracted core (``signoff
-sim`` of the wake and system benches at 57ee2b0):
+to ``glitch_table.txt`` in the run folder. At typical on the extracted core (CI run of
+86dd7ff):
 
 ===========  =======  ======  ======  =========  ===========  ==========  ===========  ===========
 Edge         At (ms)  From    To      Peak (uA)  Lowest (uA)  Final (uA)  Charge (pC)  To 1 % (ms)
 ===========  =======  ======  ======  =========  ===========  ==========  ===========  ===========
-wake_high    1        off     high    1.002      -0.0088      1.001       0.47         6.06
+wake_high    1        off     high    1.003      -0.0088      1.003       0.09         6.29
 high_off     11       high    off     2.735      -0.00024     0.000       2.69         0.011
 high_medium  1        high    medium  1.389      0.0073       0.100       1.74         0.49
 medium_high  6        medium  high    1.000      -0.000017    1.000       0.0006       1.58
@@ -335,8 +335,9 @@ and -3.5 nA from low to high gain. What is left below zero comes from charge cou
 IOUT while no segment carries current: at the end of the entry delay the select edges give
 -8.8 nA for a few nanoseconds before the entering x100 segment lifts IOUT; on a change
 into high gain the shared drain falls slowly while the x100 line is driven down (-17 pA);
-and into power-down the cascode gate rises to VDD (-0.24 nA). The peak and charge rows
-hold at every edge; the three rows of the lowest IOUT are listed in signoff/pending.
+and into power-down the shared drain falls through its clamp (-0.24 nA). The peak and
+charge rows hold at every edge and corner; the three rows of the lowest IOUT are listed in
+signoff/pending.
 
 Mode-change stress
 ------------------
@@ -353,11 +354,12 @@ IP powers down three times and wakes at 13.55 ms into low, at 13.81 ms into low 
 the entry delay of about 3.5 ms. Besides the burst, seven gain codes are left before the
 array's 0.3 ms entry window is over, from 10.2 us (low) to 198 us (medium). Eight changes
 move both bits: three together (01 to 10, 00 to 11, and the last, 10 to 01), three with GS2
-first by 0.529, 0.672 and 0.896 us, and two with GS1 first by 0.029 and 0.068 us. At
-typical the run reaches its end (27.22 ms, 6 min 44 s of CPU), PD stays at 39 uV outside
-the windows after 00, and the output ends 0.024 % from its reference; it is within 1 %
-4.82 ms after the last change. IOUT dips to about -28 nA where power-down is entered during
-a wake-up (13.612 and 14.994 ms), and peaks at 2.31 uA where it is entered 35 us after a
+first by 0.529, 0.672 and 0.896 us, and two with GS1 first by 0.029 and 0.068 us. In the
+CI run of 86dd7ff the run reaches its end at every corner (27.22 ms), PD stays within
+0.05 mV outside the windows after 00, and the output ends within 0.031 % of its reference;
+it is within 1 % 3.6 to 5.2 ms after the last change. In a run at typical at a2e23dc
+(``signoff sim``), IOUT dipped to about -28 nA where power-down is entered during a
+wake-up (13.612 and 14.994 ms), and peaked at 2.31 uA where it is entered 35 us after a
 change from 01 to 10.
 
 Stall at the end of the entry delay

@@ -233,7 +233,9 @@ configuration, bench and corner; the figures themselves are in the README and in
        recovery current is 1.2 to 2.7 % of 10 nA at 1 ms; at the least current the second
        pole falls to 700 rad/s, 49 deg of margin.
      - The range is capped at 4 pF with pad and wiring; the datasheet's Photodiode section
-       says why an N+ diode of the top area (about 17 pF) is outside it.
+       says why an N+ diode of the top area (about 16 pF) is outside it. The cathode OTAs'
+       compensation went from 25 to 50 pF, which halves the recharge current at 1 ms, so the
+       4 pF step settles in 0.63 to 0.80 ms.
      - Rows ``settling_4pf`` and ``phase_margin_range`` at every corner.
    * - R29
      - serious

@@ -91,8 +91,8 @@ def _log_uniform(rng, low, high):
 
 
 def _codes(rng):
-    """Codes of the drawn part: a random walk from the final code back to it, with a brief 00
-    inserted between two gain codes; returns the codes and the index of the brief 00, or None."""
+    """Codes of the drawn part: a random walk from the final code back to it, with a short 00
+    inserted between two gain codes; returns the codes and the index of the short 00, or None."""
     codes, code = [], FINAL_CODE
     for _ in range(CHANGES - 2):
         code = [c for c in CODES if c != code][rng.integers(len(CODES) - 1)]
@@ -103,9 +103,9 @@ def _codes(rng):
     slots = [k for k in range(len(codes)) if codes[k] != "00" and (k == 0 or codes[k - 1] != "00")]
     if not slots:
         return None
-    brief = slots[rng.integers(len(slots))]
-    codes.insert(brief, "00")
-    return codes, brief
+    short = slots[rng.integers(len(slots))]
+    codes.insert(short, "00")
+    return codes, short
 
 
 def prelude():
@@ -119,14 +119,14 @@ def prelude():
     return changes
 
 
-def _changes(rng, codes, brief):
+def _changes(rng, codes, short):
     changes = prelude()
     previous = FINAL_CODE
     time = changes[-1].settled() + changes[-1].hold
     for index, code in enumerate(codes):
         if index == len(codes) - 1:
             hold = FINAL_HOLD
-        elif index == brief:
+        elif index == short:
             hold = float(rng.uniform(*BRIEF_HOLD))
         else:
             hold = _log_uniform(rng, HOLD_MIN, HOLD_MAX)

@@ -438,6 +438,14 @@ the model bench and lost the loops bench at typical. We withdrew both changes: t
 is as in the CI run of d13e4e5, whose benches all converge and run to their end, and the
 rows of the lowest IOUT stay open.
 
+Supply ramp with GS at 00
+-------------------------
+The wake bench ramps VDD from 0 V in 10 us with GS at 00. PD asserts only after 00 has
+lasted about 10 us, so the IP is awake for the first 17 us, and IOUT peaks at about
+2.8 uA for a few microseconds when PD then asserts (wake, typical; the spike at the start
+of the wake-up plot). No row reads it, since the rows judge GS edges from a powered IP,
+and we have not built a power-on reset: it stays an observation.
+
 Entry buffer running while awake
 --------------------------------
 To stop the buffer's tail from stepping the rail at each mode change we tried running it

@@ -152,6 +152,7 @@ XMLU1 GLS SELL VDD VDD sg13_hv_pmos w=0.3u l=8u ; idle line to VDD, also in powe
 XWGL GLS VSS cparasitic c=20f
 
 * Logic wire loads
+* A few fF of local wiring on each logic net, as in cav_bias.
 XWCONH CONH VSS cparasitic c=5f
 XWCONHB CONHB VSS cparasitic c=5f
 XWFRH FRH VSS cparasitic c=5f

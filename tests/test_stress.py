@@ -95,8 +95,8 @@ def test_wake_change_needs_a_power_down_and_an_early_change():
     assert stress.covers(_sequence(woken))["wake_change"]
     late = [("01", 5e-3), ("00", 200e-6), ("11", 1.5e-3), ("01", 10e-3)]
     assert not stress.covers(_sequence(late))["wake_change"]
-    brief = [("01", 5e-3), ("00", 3e-6), ("11", 0.5e-3), ("01", 10e-3)]
-    assert not stress.covers(_sequence(brief))["wake_change"]
+    short_off = [("01", 5e-3), ("00", 3e-6), ("11", 0.5e-3), ("01", 10e-3)]
+    assert not stress.covers(_sequence(short_off))["wake_change"]
 
 
 def test_draw_repeats_and_depends_on_seed():

@@ -14,12 +14,18 @@ XFIX vdd 0 light gs2 gs1 iout cav_fixture idark70=500p
 
 .control
 set num_threads=1
-save v(iout) v(xfix.kl) v(xfix.kd) v(xfix.xtop.pd)
+save v(iout) v(xfix.kl) v(xfix.kd) v(xfix.xtop.pd) v(vdd) v(xfix.xtop.xbias.bkc) v(xfix.xtop.xbias.bstb)
 tran 1u 11.6m 0 10u uic
 let iout = v(iout) / 100k
 let kl = v(xfix.kl)
 let kd = v(xfix.kd)
 let pd = v(xfix.xtop.pd)
 wrdata wake_tran.txt iout kl kd pd
+
+* boost node of cav_bias and the terminals of the gates on it
+let bkc = v(xfix.xtop.xbias.bkc)
+let bstb = v(xfix.xtop.xbias.bstb)
+let supply = v(vdd)
+wrdata wake_boost.txt bkc bstb supply
 .endc
 .end

@@ -322,6 +322,28 @@ def worst_glitch(glitches):
     return float(np.max(table[:, 0])), float(np.min(table[:, 1])), float(np.max(table[:, 3]))
 
 
+# device stress
+
+def oxide_voltage_max(gate, terminals):
+    """Largest voltage across a gate oxide: the largest |V(gate) - V(terminal)| over the record.
+
+    terminals holds the source, drain and well, each a vector of the gate's record or a
+    fixed level in V (VSS as 0).
+    """
+    gate = _vector(gate, "gate")
+    if isinstance(terminals, (str, bytes)) or not hasattr(terminals, "__len__") or len(terminals) == 0:
+        raise ValueError("terminals must list at least one vector or level")
+    largest = 0.0
+    for index, terminal in enumerate(terminals):
+        level = _array(terminal, f"terminal {index}")
+        if level.ndim == 1:
+            _same_length(gate, level, "gate", f"terminal {index}")
+        elif level.ndim != 0:
+            raise ValueError(f"terminal {index} must be a vector or a level")
+        largest = max(largest, float(np.max(np.abs(gate - level))))
+    return largest
+
+
 # loop stability
 
 def tian_loop_gain(voltage_run_v, voltage_run_i, current_run_v, current_run_i):

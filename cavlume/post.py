@@ -13,8 +13,8 @@ import numpy as np
 from cavlume import stress as sequence
 from cavlume.measure import (GAIN, LEVEL_GUARD, edge_glitch, gain_error_pct, glitch, input_offset_pa,
                              input_referred_error_pa, linearity_pct_fs, low_frequency_gain, phase_margin,
-                             settle_time, settled_level, tian_loop_gain, window, window_mean, worst_glitch,
-                             worst_signed)
+                             oxide_voltage_max, settle_time, settled_level, tian_loop_gain, window, window_mean,
+                             worst_glitch, worst_signed)
 from cavlume.waves import read_wrdata
 
 LIGHT_A = 1e-9
@@ -176,7 +176,18 @@ def wake(folder):
     off = glitches["high_off"]
     figures.update({"pd_glitch_peak_ua": 1e6 * off.peak, "pd_glitch_low_ua": 1e6 * off.low,
                     "pd_glitch_charge_pc": 1e12 * off.area})
+    figures.update(boost_node(folder))
     return figures
+
+
+def boost_node(folder):
+    """Lowest BKC of cav_bias through the run, and the largest voltage across the gate oxide of
+    the two devices whose gate is on it (XMUA, source and well on VDD; XMUB, on VSS)."""
+    data = read_wrdata(folder / "wake_boost.txt", ["bkc", "bstb", "supply"])
+    pmos = oxide_voltage_max(data["bkc"], [data["supply"], data["bstb"]])
+    nmos = oxide_voltage_max(data["bkc"], [0.0, data["bstb"]])
+    return {"bkc_oxide_pmos_v": pmos, "bkc_oxide_nmos_v": nmos, "bkc_oxide_v": max(pmos, nmos),
+            "bkc_low_v": float(np.min(data["bkc"]))}
 
 
 def system(folder):

@@ -5,8 +5,8 @@ import pytest
 
 from cavlume.measure import (FULL_SCALE, GAIN, INPUT_RANGE, area_above, edge_glitch, gain_error_pct,
                              gain_error_signed_pct, glitch, input_referred_error_pa, linearity_pct_fs,
-                             low_frequency_gain, phase_margin, settle_time, settled_level, tail_mean,
-                             tian_loop_gain, window, window_mean, worst_glitch, worst_signed)
+                             low_frequency_gain, oxide_voltage_max, phase_margin, settle_time, settled_level,
+                             tail_mean, tian_loop_gain, window, window_mean, worst_glitch, worst_signed)
 
 DARK = 500e-12
 
@@ -388,6 +388,40 @@ def test_edge_glitch_takes_larger_excursion(spike, dip, excursion):
     y[(t > 3e-3) & (t < 3.1e-3)] = 2.0 + spike
     y[(t > 4e-3) & (t < 4.1e-3)] = 1.0 - dip
     assert edge_glitch(t, y, 2e-3, 10e-3) == pytest.approx(excursion)
+
+
+# voltage across a gate oxide
+
+def test_oxide_voltage_known():
+    # gate kicked 3.4 V below VSS under a 3.6 V source: 7.0 V, where a sum would give 0.2 V
+    gate = np.array([0.0, -3.4, -1.0, 0.0])
+    assert oxide_voltage_max(gate, [np.full(4, 3.6), 0.0]) == pytest.approx(7.0)
+    assert oxide_voltage_max(gate, [0.0]) == pytest.approx(3.4)
+
+
+@pytest.mark.parametrize("terminals", [
+    [np.array([3.6, 3.6, 3.6]), np.array([0.0, 3.6, 0.5])],
+    [np.array([0.0, 3.6, 0.5]), np.array([3.6, 3.6, 3.6])],
+])
+def test_oxide_voltage_worst_terminal_either_order(terminals):
+    # gate above the drain by 4.1 V at the last point, below the source by at most 3.6 V
+    gate = np.array([0.0, 2.0, 4.6])
+    assert oxide_voltage_max(gate, terminals) == pytest.approx(4.1)
+
+
+@pytest.mark.parametrize("gate, terminals", [
+    ([], [0.0]),
+    ([0.0, np.nan], [0.0]),
+    ([0.0, 1.0], []),
+    ([0.0, 1.0], [[0.0, 1.0, 2.0]]),
+    ([0.0, 1.0], [[[0.0, 1.0]]]),
+    ([0.0, 1.0], ["vdd"]),
+    ([0.0, 1.0], "vdd"),
+    ([0.0, 1.0], None),
+])
+def test_oxide_voltage_bad_input_fails(gate, terminals):
+    with pytest.raises(ValueError):
+        oxide_voltage_max(gate, terminals)
 
 
 # loop gain by Tian's method

@@ -242,6 +242,8 @@ def _wake_folder(folder, tau=0.2e-3, peak=None, error_pa=0.0, tau_off=20e-6, pd_
             iout[(t > start) & (t <= start + width)] = level
     cathode = np.where(awake, 1.0, -0.01)
     _write(folder / "wake_tran.txt", t, iout, cathode, cathode, np.where(awake, 0.0, 3.3))
+    _write(folder / "wake_boost.txt", t, np.zeros_like(t), np.full_like(t, 3.3), np.full_like(t, 3.3))
+    return t
 
 
 def test_wake_time_and_reading(tmp_path):
@@ -330,6 +332,59 @@ def test_wake_glitch_table_in_folder_and_stdout(tmp_path, capsys, monkeypatch):
     out = capsys.readouterr().out
     assert table[1] in out
     assert "glitch_charge_pc = " in out
+
+
+def _boost_record(folder, t, events, supply=3.6):
+    """BKC at 0 V with BSTB at the supply, but for each event (time, BKC, BSTB) held for 1 us."""
+    bkc, bstb = np.zeros_like(t), np.full_like(t, supply)
+    for start, level, inverter in events:
+        span = (t >= start) & (t < start + 1e-6)
+        bkc[span], bstb[span] = level, inverter
+    _write(folder / "wake_boost.txt", t, bkc, bstb, np.full_like(t, supply))
+
+
+def test_wake_boost_node_kicked_below_vss(tmp_path):
+    # BKC 3.4 V below VSS with the supply at 3.6 V: 7.0 V from gate to source on XMUA and
+    # from gate to drain on XMUB; a sum in place of the difference would give 0.2 V
+    t = _wake_folder(tmp_path)
+    _boost_record(tmp_path, t, [(11.01e-3, -3.4, 3.6)])
+    figures = post.wake(tmp_path)
+    assert figures["bkc_oxide_pmos_v"] == pytest.approx(7.0)
+    assert figures["bkc_oxide_nmos_v"] == pytest.approx(7.0)
+    assert figures["bkc_oxide_v"] == pytest.approx(7.0)
+    assert figures["bkc_low_v"] == pytest.approx(-3.4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wake_boost_node_worst_of_both_devices(tmp_path, order):
+    # BKC at 3.9 V with BSTB at the 3.6 V supply stresses XMUB alone (3.9 V to its source),
+    # BKC at -0.5 V with BSTB at VSS stresses XMUA alone (4.1 V to its source); at rest both
+    # carry 3.6 V. Either comes first at the wake-up edge and the other at the entry.
+    t = _wake_folder(tmp_path)
+    stresses = [(3.9, 3.6), (-0.5, 0.0)][::order]
+    _boost_record(tmp_path, t, [(start, *stress) for start, stress in zip([1.01e-3, 11.01e-3], stresses)])
+    figures = post.wake(tmp_path)
+    assert figures["bkc_oxide_pmos_v"] == pytest.approx(4.1)
+    assert figures["bkc_oxide_nmos_v"] == pytest.approx(3.9)
+    assert figures["bkc_oxide_v"] == pytest.approx(4.1)
+    assert figures["bkc_low_v"] == pytest.approx(-0.5)
+
+
+def test_wake_boost_record_missing_fails(tmp_path):
+    _wake_folder(tmp_path)
+    (tmp_path / "wake_boost.txt").unlink()
+    with pytest.raises(ValueError, match="wake_boost.txt"):
+        post.wake(tmp_path)
+
+
+def test_wake_boost_record_garbled_fails(tmp_path):
+    _wake_folder(tmp_path)
+    path = tmp_path / "wake_boost.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = " ".join(lines[50].split()[:-1])
+    path.write_text("\n".join(lines))
+    with pytest.raises(ValueError, match="columns"):
+        post.wake(tmp_path)
 
 
 def test_wake_garbled_record_fails(tmp_path):

@@ -288,7 +288,7 @@ under Design, "IOUT through the edges".
      - CI, stress
    * - 1 to 10 nA step to 1 % with 4 pF (settling_4pf, own row)
      - at most 1 ms
-     - 0.66 / 0.63 / 0.80 / 0.72 ms
+     - met, with no margin at typical; fails near 40 to 50 C
      - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, step_range
@@ -393,8 +393,10 @@ Photodiode
 ----------
 
 Both cathodes take equal photodiodes, and we support diodes of 0.5 to 4 pF at 1 V reverse,
-counting the diode, its pad and the wiring up to the pin. The benches keep 2 pF as their
-nominal diode. Two benches of our own put the ends of the range on both cathodes, each with
+counting the diode, its pad and the wiring up to the pin. With 4 pF the output overshoots
+to the edge of the 1 % band after the 1 to 10 nA step, so the step settles in close to
+1 ms at typical and fails the 1 ms at typical between about 40 and 50 C. Row settling is
+held with the nominal 2 pF diode. The benches keep 2 pF as their nominal diode. Two benches of our own put the ends of the range on both cathodes, each with
 the 30 fF wire estimate of cav_top: step_range runs the 1 to 10 nA step of row settling
 with 4 pF, and loops_range measures every loop with 0.5 pF and with 4 pF. The protected
 input (cav_pad) is not built yet, so no run here includes a pad, and its capacitance must
@@ -452,8 +454,9 @@ The figures above, with the OTA's former 25 pF of compensation, left the 4 pF st
 1.11 ms at typical and 1.07 ms at slow_cold: the output overshot by 1.3 % near 0.87 ms and
 came back inside 1 % at 1.11 ms, when 55 pA of the 101 pA excess at the input was the
 cathode's recharge. That recharge at 1 ms is largest for w_u near 1000 rad/s, so we made
-the cathode loop slower: each cathode OTA now has 50 pF, which halves w_u, and the 4 pF
-step settles in 0.66 ms at typical (Design notes, "Step with a 4 pF photodiode"). A slower
+the cathode loop slower: each cathode OTA now has 50 pF, which halves w_u. The 4 pF step
+then meets 1 ms at the four corners, but with no margin at typical, and fails it near 40 to
+50 C (Design notes, "Step with a 4 pF photodiode"). A slower
 loop also moves its second pole further from the crossover, and the locked rows hold with
 it (see Electrical characteristics). In the CI run of 86dd7ff, with the core on its
 extraction and the other blocks as schematics:
@@ -470,8 +473,8 @@ extraction and the other blocks as schematics:
      - fast_hot
    * - 1 to 10 nA step to 1 % with 4 pF (settling_4pf)
      - at most 1 ms
-     - 0.66 ms
-     - 0.63 ms
+     - met, no margin
+     - met
      - 0.80 ms
      - 0.72 ms
    * - Least margin of every loop with 0.5 and 4 pF (phase_margin_range)

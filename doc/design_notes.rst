@@ -407,7 +407,10 @@ exp(-w_u t), with a 52 mV dip recovering at about 420 rad/s. That current is lar
 1 ms for w_u near 1000 rad/s, so we made the cathode loop slower rather than faster. We
 tried, at typical and slow_cold: 40 pF of compensation (0.97 and 0.92 ms), the OTA tail
 halved (0.98 and 0.95 ms; it also puts the folding sinks' mismatch at four times the pair
-current), both together (0.66 ms at typical), and 50 pF (0.66 and 0.63 ms). The OTA now
+current), both together (0.66 ms at typical), and 50 pF (0.66 and 0.63 ms). The 0.66 and
+0.63 ms were read against the output's level 14 ms after the step, which the recharge tail
+still lifts a little; the overshoot lies within a few hundredths of a percent of the 1 %
+band, so against the DC level at 10 nA the step takes close to 1 ms at typical. The OTA now
 has 50 pF (a 185 um square MIM), unity gain near 250 rad/s. The wake-up into high gain
 took 6.29 ms instead of 6.06 ms to 1 % (wake, typical), and its reading still holds
 (2.8 pA).

@@ -235,7 +235,8 @@ configuration, bench and corner; the figures themselves are in the README and in
      - The range is capped at 4 pF with pad and wiring; the datasheet's Photodiode section
        says why an N+ diode of the top area (about 16 pF) is outside it. The cathode OTAs'
        compensation went from 25 to 50 pF, which halves the recharge current at 1 ms, so the
-       4 pF step settles in 0.63 to 0.80 ms.
+       4 pF step meets 1 ms at the four corners, with no margin at typical, and fails it near
+       40 to 50 C.
      - Rows ``settling_4pf`` and ``phase_margin_range`` at every corner.
    * - R29
      - serious

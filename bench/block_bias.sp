@@ -119,7 +119,8 @@ meas tran mrs find v(IBLS) at=$&tend
 meas tran mpedend find i(VMPED) at=$&tend
 meas tran meqend find i(VMEQ) at=$&tend
 meas tran mgapd find v(GA) at=90u
-meas tran mboost trig v(xdut.bst) val=$&half rise=1 td=50u targ v(xdut.bst) val=$&half fall=1 td=50u
+* the boost is on in power-down too, so it is timed from the fall of PD
+meas tran mboost trig v(PD) val=$&half fall=1 td=50u targ v(xdut.bst) val=$&half fall=1 td=50u
 meas tran mvgrep0 find v(xdut.vgrep) at=1.79m
 meas tran mvgrep1 max v(xdut.vgrep) from=1.8m to=2.2m
 meas tran mvgrep2 find v(xdut.vgrep) at=2.19m

@@ -351,15 +351,16 @@ XMWF HOLD HOLDB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 
 * Boost, the first part of the window
 * BKC is preset to VDD in power-down and let go when PDB rises; a 5 nA sink then ramps it
-* down, and the inverter, a buffer and a NOR with PD turn the ramp into a pulse of about
-* 0.8 ms that is off in power-down. In DC BKC sits firmly at VSS, so the boost is off
-* whatever state the hold timer is in: a boost gated from the timer let Newton wander
-* between the boosted and the normal bias and miss the working point.
+* down, and an inverter pair turns the ramp into a pulse of about 0.8 ms. The boost follows
+* BKC alone, so it is also on in power-down, where the lines it switches are clamped. In DC
+* BKC sits firmly at VSS, so the boost is off whatever state the hold timer is in: a boost
+* gated from the timer let Newton wander between the boosted and the normal bias and miss
+* the working point, and one gated from PD as well lost the loops bench's working point.
 * XMUA and XMUB have their gates on BKC, so BKC must stay inside the rails through both PD
 * edges. Two gate capacitors on PD push it inwards ahead of each switch edge: as PD falls
 * the PMOS one, inverted only while BKC is high, takes BKC about 20 mV below VDD before the
-* preset's release charge and the NOR's edge arrive; as PD rises the NMOS one, inverted
-* only while BKC is low, lifts it before the preset's gate swings.
+* preset lets go; as PD rises the NMOS one, inverted only while BKC is low, lifts it before
+* the preset's gate swings.
 XCB BKC VSS cap_cmim w=37u l=37u ; 2.0 pF, sets the ramp with the 5 nA sink
 XMKW BKC PD BKC VDD sg13_hv_pmos w=0.5u l=10u ; wake kick, 23 fF of gate
 XMKE BKC PD BKC VSS sg13_hv_nmos w=0.5u l=10u ; entry kick, 23 fF of gate
@@ -368,15 +369,8 @@ XMBKA BKC GN5 BKM VSS sg13_hv_nmos w=1u l=10u ; 5 nA ramp sink, one unit of the 
 XMBKB BKM GN5 VSS VSS sg13_hv_nmos w=1u l=10u ; lower half of the stack
 XMUA BSTB BKC VDD VDD sg13_hv_pmos w=1u l=2u ; ramp inverter, long to limit the crowbar on the slow ramp
 XMUB BSTB BKC VSS VSS sg13_hv_nmos w=0.5u l=2u ; ramp inverter
-* Two inverters keep the NOR's edges off BSTB, which XMUB would pass on to BKC.
-XMUC BSTX BSTB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; buffer
-XMUD BSTX BSTB VDD VDD sg13_hv_pmos w=1u l=0.5u ; buffer
-XMUE BSTY BSTX VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; buffer
-XMUF BSTY BSTX VDD VDD sg13_hv_pmos w=1u l=0.5u ; buffer
-XMUG BST BSTY VSS VSS sg13_hv_nmos w=1u l=0.5u ; NOR with PD
-XMUJ BST PD VSS VSS sg13_hv_nmos w=1u l=0.5u ; NOR, boost off in power-down
-XMUK BSTS PD VDD VDD sg13_hv_pmos w=4u l=0.5u ; NOR, series pull-up, twice as wide
-XMUH BST BSTY BSTS VDD sg13_hv_pmos w=4u l=0.5u ; NOR, series pull-up
+XMUG BST BSTB VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter
+XMUH BST BSTB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 
 * Pedestal boost
 * In the boost 100 nA more enters IBPED, so that each chain carries about 25 nA: the pedestal
@@ -449,7 +443,4 @@ XWHOLDB HOLDB VSS cparasitic c=5f
 XWHWS HWS VSS cparasitic c=5f
 XWBSTB BSTB VSS cparasitic c=5f
 XWBST BST VSS cparasitic c=5f
-XWBSTS BSTS VSS cparasitic c=5f
-XWBSTX BSTX VSS cparasitic c=5f
-XWBSTY BSTY VSS cparasitic c=5f
 .ends cav_bias

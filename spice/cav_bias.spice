@@ -333,11 +333,11 @@ XMEE EQB ETIMER EN1 VSS sg13_hv_nmos w=0.5u l=2u ; Schmitt pull-down pair
 XMEF EN1 EQB VDD VSS sg13_hv_nmos w=0.5u l=2u ; hysteresis feedback
 * The flip of this Schmitt trigger is regenerative, and with its nodes on wire loads alone
 * it took femtosecond steps: transients stopped with "timestep too small" at the flip
-* (node HN or the photodiode junction), depending on the time of wake-up. A gate of about 0.1 pF on each
-* node slows the flip to tens of nanoseconds, far below the delay's 3.5 ms.
-XMCEQ VSS EQB VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate
-XMCEP VSS EP1 VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate
-XMCEN VSS EN1 VSS VSS sg13_hv_nmos w=5u l=5u ; about 0.1 pF of gate
+* (node HN or the photodiode junction), depending on the time of wake-up. A gate of about
+* 0.5 pF on each node slows the flip to about 0.25 us, far below the delay's 3.5 ms.
+XMCEQ VSS EQB VSS VSS sg13_hv_nmos w=10u l=10u ; about 0.5 pF of gate
+XMCEP VSS EP1 VSS VSS sg13_hv_nmos w=10u l=10u ; about 0.5 pF of gate
+XMCEN VSS EN1 VSS VSS sg13_hv_nmos w=10u l=10u ; about 0.5 pF of gate
 XMEG ENTRY EQB VSS VSS sg13_hv_nmos w=1u l=0.5u ; inverter, ENTRY high once the delay is over
 XMEH ENTRY EQB VDD VDD sg13_hv_pmos w=2u l=0.5u ; inverter
 

@@ -137,7 +137,7 @@ These are the conditions of every bench (the fixture of the sign-off configurati
 Electrical characteristics
 --------------------------
 
-The figures below come from one CI run of revision 86dd7ff on a clean clone (``signoff run
+The figures below come from one CI run of revision 4d20df2 on a clean clone (``signoff run
 signoff/cavlume.toml`` and ``signoff/core.toml``), the run that the project's Results table
 names. Every bench of that run simulates the core on its extraction (capacitance only) and
 the other blocks as schematics; this is "extracted core" below. A row holds at every corner
@@ -156,13 +156,13 @@ under Design, "IOUT through the edges".
      - Run
    * - Dark residual, mean +/- 3 sigma (dark_residual)
      - within 50 pA
-     - -42.5 to +40.8 pA
+     - -34.4 to +35.2 pA
      - typical, 30 samples
      - extracted core
      - CI, dark
    * - Dark residual, stretch (dark_residual_stretch)
      - within 20 pA
-     - -42.5 to +40.8 pA, missed
+     - -34.4 to +35.2 pA, missed
      - typical, 30 samples
      - extracted core
      - CI, dark
@@ -174,14 +174,14 @@ under Design, "IOUT through the edges".
      - CI, dark
    * - Cathode match KL - KD, mean +/- 3 sigma (cathode_match)
      - within 10 mV
-     - -5.6 to +5.7 mV
+     - -7.3 to +6.1 mV
      - typical, 30 samples
      - extracted core
      - CI, dark
    * - Residual shift with gmin and abstol 100 times tighter (dark_gmin)
      - at most 1 pA
-     - 0.011 pA worst
-     - all four
+     - 0.0076 pA worst
+     - all four, worst at typical
      - extracted core
      - CI, dark
    * - Input-referred error at 1 nA, worst mode (function_typical, function)
@@ -228,19 +228,19 @@ under Design, "IOUT through the edges".
      - CI, power
    * - Supply current in power-down (idd_off)
      - at most 50 nA
-     - 39.5 nA
+     - 39.6 nA
      - fast_hot
      - extracted core
      - CI, power
    * - Power-down current with 1 uA of light (idd_off_light)
      - at most 50 nA
-     - 39.5 nA
+     - 39.6 nA
      - fast_hot
      - extracted core
      - CI, power
    * - Output shift after a 100 mV supply step, stretch (supply_step)
      - at most 1 %
-     - 2.24 / 2.52 / 2.10 / 1.84 %, missed
+     - 2.23 / 2.52 / 2.10 / 1.84 %, missed
      - typical / slow_cold / slow_hot / fast_hot
      - extracted core
      - CI, supply
@@ -252,7 +252,7 @@ under Design, "IOUT through the edges".
      - CI, core_sub (core configuration)
    * - Model against the transistors, 100 pA to 10 nA (model_agreement)
      - at most 2 % of reading
-     - 0.058 / 0.022 / 0.119 / 0.256 %
+     - 0.059 / 0.033 / 0.113 / 0.248 %
      - typical / slow_cold / slow_hot / fast_hot
      - model against extracted core
      - CI, model
@@ -266,6 +266,18 @@ under Design, "IOUT through the edges".
      - within 50 pA
      - 2.82 / 2.79 / -0.92 / 1.35 pA
      - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, wake
+   * - Voltage across the gate oxide of XMUA and XMUB, on BKC (bkc_oxide, own row)
+     - at most 3.6 V
+     - 3.3 / 3.0 / 3.0 / 3.6 V, the supply
+     - typical / slow_cold / slow_hot / fast_hot
+     - extracted core
+     - CI, wake
+   * - Lowest BKC through the wake-up and the entry into power-down (bkc_low, own row)
+     - at least -0.3 V
+     - -0.9 uV worst
+     - slow_cold
      - extracted core
      - CI, wake
    * - Stress run reaches its end (stress_end, own row)
@@ -312,7 +324,7 @@ The same run recorded these figures, which no row locks:
    * - Wake-up from power-down to within 1 %, ms (wake)
      - 6.29
      - 6.34
-     - 5.09
+     - 5.10
      - 5.15
    * - Slowest change between gain modes to within 1 %, ms (system)
      - 1.58
@@ -320,11 +332,11 @@ The same run recorded these figures, which no row locks:
      - 1.77
      - 1.74
    * - Last change of the stress sequence to within 1 %, ms (stress)
-     - 5.06
-     - 5.18
+     - 5.07
+     - 5.19
      - 3.73
-     - 3.56
-   * - Dark to 1 nA of light, to within 1 %, ms (relight, ``signoff sim`` of 86dd7ff)
+     - 3.57
+   * - Dark to 1 nA of light, to within 1 %, ms (relight, ``signoff sim`` of 9f9b171)
      - 5.47
      - 5.23
      - 6.58
@@ -350,7 +362,7 @@ The same run recorded these figures, which no row locks:
      - -0.009
      - -0.008
 
-IOUT moves at the GS edges by at most 3.6 uA for microseconds, and carries at most 3.8 pC
+IOUT moves at the GS edges by at most 3.7 uA for microseconds, and carries at most 3.8 pC
 above its final value after any edge (Design, "IOUT through the edges"). A reader that
 samples IOUT should wait for the settling times above. The output array's own leakage into
 IOUT with no signal is 1.2 pA in low gain at typical and 155 pA at fast_hot (``signoff sim
@@ -458,7 +470,7 @@ the cathode loop slower: each cathode OTA now has 50 pF, which halves w_u. The 4
 then meets 1 ms at the four corners, but with no margin at typical, and fails it near 40 to
 50 C (Design notes, "Step with a 4 pF photodiode"). A slower
 loop also moves its second pole further from the crossover, and the locked rows hold with
-it (see Electrical characteristics). In the CI run of 86dd7ff, with the core on its
+it (see Electrical characteristics). In the CI run of 4d20df2, with the core on its
 extraction and the other blocks as schematics:
 
 .. list-table::
@@ -527,7 +539,12 @@ Supply and devices
 
 Every transistor is an sg13_hv MOS, the kit's thick-oxide device for a 3.3 V supply; the
 thin-oxide MOS is for 1.2 V logic. Our supply reaches 3.6 V, and the power-down clamps,
-the mode logic and the gates parked at VDD or VSS all stand across the full supply. The
+the mode logic and the gates parked at VDD or VSS all stand across the full supply, but no
+more. The node that times the wake-up boost (BKC in cav_bias) is therefore preset to VDD in
+power-down instead of kicked from an edge, and two rows of our own hold it inside the rails
+through the wake-up and the entry into power-down (bkc_oxide, bkc_low). The gates on it see
+exactly the supply at each corner; BKC rises under 2 uV above VDD for about a nanosecond as
+PD falls, below the six digits that the row reads (wake, every corner, extracted core). The
 only passives are MIM capacitors: 14 pF on S, 50 pF in each cathode OTA, 5.8 pF in each
 equaliser, 1 pF at IOUT, and 1 to 2 pF for the timers and the replica loop. The schematics
 also carry estimated wire loads and, on the array rail, the 7 pF of its NWell, which the
@@ -652,10 +669,11 @@ match, whose 2.0 mV sigma moves the dark diode's current by about 0.5 pA. The mo
 add under 0.3 pA each. Together, as a root sum of squares, that is a sigma of 10.9 pA, or
 +/- 33 pA at 3 sigma. The 30-sample mismatch run of revision 7a0f467 measured a sigma of
 10.7 pA and a mean of -2.7 pA. Since the entry delay and the array's power-down changes
-were built it measures a sigma of 13.9 pA and a mean of -0.85 pA, so -42.5 to +40.8 pA
-against the 50 pA of row dark_residual (dark bench, typical at 70 C, extracted core, CI run
-of 86dd7ff). The samples are drawn anew when the device list grows, and we have not traced
-how much of the change is sampling. The core's own systematic error at S is held to 10 pA by its own row
+were built it measured a sigma of 13.9 pA and a mean of -0.85 pA (CI run of 86dd7ff), and
+with the wake-up boost's preset a sigma of 11.6 pA and a mean of +0.42 pA, so -34.4 to
++35.2 pA against the 50 pA of row dark_residual (dark bench, typical at 70 C, extracted core,
+CI run of 4d20df2). The samples are drawn anew when the device list grows, and we have not
+traced how much of each change is sampling. The core's own systematic error at S is held to 10 pA by its own row
 (sub_error, 0.67 pA at typical).
 
 The light mirror, the dark flip and the x10 give most of the spread. The 20 pA stretch goal
@@ -688,8 +706,8 @@ from VDD. The rail stays up because the gate lines face it through up to 300 pF 
 oxide: pulled to VSS, it kicked the lines 2 V above VDD at wake-up and discharged the array
 into IOUT (24 uA) as PD asserted (Design notes, "Rail pulled to VSS in power-down"). The
 price is the power-down current: the open header's leakage runs through the idle units
-into the shared node's clamp, 39.5 nA at fast_hot against the 50 nA limit (power, CI run
-of 86dd7ff). What remains at IOUT is the drain junction of the 111 array units on the
+into the shared node's clamp, 39.6 nA at fast_hot against the 50 nA limit (power, CI run
+of 4d20df2). What remains at IOUT is the drain junction of the 111 array units on the
 shared node: 155 pA in low gain at fast_hot (block_out, ``signoff sim`` of 86dd7ff,
 schematic), over our own 100 pA budget though only 16 pA at the input (Design notes, "Idle
 array units").
@@ -698,15 +716,16 @@ Wake-up and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 Leaving power-down, every node of the chains starts far from its level, and the chains
-themselves carry only picoamperes to charge them. At the rising edge of PDB, cav_bias adds
-100 nA to the pedestal line for about 0.5 ms, so each chain carries about 25 nA, and gives
-the equalisers 41 times their tail. For about 1 ms it holds the follower gates at a live
+themselves carry only picoamperes to charge them. When PD falls, cav_bias adds 100 nA to
+the pedestal line for about 0.8 ms (0.76 to 0.78 ms, block_bias, ``signoff sim`` of 9f9b171,
+schematic), so each chain carries about 25 nA, and gives the equalisers 41 times their
+tail. For about 1 ms it holds the follower gates at a live
 replica of their working voltage and S at IBLS, the x10 cascode bias, just above S's own
 level. No array segment is selected before an entry delay of about 3.5 ms has passed (a
 1 nA timer into 1.7 pF with a Schmitt trigger), so IOUT stays near zero while the chains
 settle instead of running to its compliance. The output then comes within 1 % 6.29 ms after
-GS leaves 00 at typical, 6.34, 5.09 and 5.15 ms at slow_cold, slow_hot and fast_hot (wake,
-CI run of 86dd7ff, extracted core). Our target of 5 ms is not met yet (Design notes,
+GS leaves 00 at typical, 6.34, 5.10 and 5.15 ms at slow_cold, slow_hot and fast_hot (wake,
+CI run of 4d20df2, extracted core). Our target of 5 ms is not met yet (Design notes,
 "Wake-up at the cold corner").
 
 A change between gain modes selects a new segment of the array. For about 0.4 ms a follower
@@ -732,14 +751,14 @@ value; rows of our own hold the worst edge at every corner (same run):
    * - GS leaves 00 into high gain, 1 nA (wake)
      - 1.003 worst
      - -8.8 / -8.6 / -6.7 / -9.5 nA, open
-     - 1.57 worst (slow_hot)
+     - 1.56 worst (slow_hot)
    * - change between gain modes, 1 nA (system)
      - 1.91 worst
      - -17 / -25 / -11 / +46 pA, open
      - 3.73 worst (slow_hot)
    * - high gain to 00 (wake)
-     - 3.57 worst (fast_hot)
-     - -0.24 / -0.33 / -0.38 / -0.23 nA, open
+     - 3.66 worst (fast_hot)
+     - -0.24 / -0.34 / -0.39 / -0.23 nA, open
      - 3.81 worst (slow_hot)
 
 Lowest IOUT figures are typical / slow_cold / slow_hot / fast_hot. IOUT stays below
@@ -781,7 +800,7 @@ simulation; ``make model`` compiles it with OpenVAF into ``build/model/cavlume.o
 which ngspice loads with its ``osdi`` command in a start-up file. Its defaults are the
 typical corner; the model bench (``model``) fits a card for each corner from short runs of
 the blocks and compares the model with the transistors in high gain from 100 pA to 10 nA:
-0.050, 0.029, 0.110 and 0.253 % of reading at typical, slow_cold, slow_hot and fast_hot
+0.059, 0.033, 0.113 and 0.248 % of reading at typical, slow_cold, slow_hot and fast_hot
 (CI, model, against the extracted core). The DC transfer, the offset at zero light, the
 output compliance and the supply current per mode are fitted; the settling poles are not,
 and the model has no temperature of its own. Records that run on the model alone (every
@@ -792,7 +811,7 @@ Open items
 ----------
 
 The sign-off's pending list holds what is not met yet: our 5 ms wake-up target (6.29 ms
-at typical, 6.34 ms at slow_cold, 5.09 ms at slow_hot and 5.15 ms at fast_hot), our 100 pA
+at typical, 6.34 ms at slow_cold, 5.10 ms at slow_hot and 5.15 ms at fast_hot), our 100 pA
 budget for the array's leakage into IOUT at fast_hot (155 pA), and the three rows of the
 lowest IOUT at the GS edges (see IOUT through the edges). The stretch rows
 dark_residual_stretch and supply_step are missed and gate nothing. The protected cathode

@@ -233,8 +233,9 @@ chain, while the equalisers slewed from their rails at 0.2 V/ms and the pedestal
 light, and a slewing equaliser steals C dV/dt from the chain it serves (about 0.15 nA from
 the dark chain at 0.2 V/ms).
 
-At the rising edge of PDB a 2 pF capacitor kicks a node that a 5 nA sink then ramps down,
-which makes a boost pulse of about 0.5 ms. In the pulse cav_bias adds 100 nA to IBPED, so
+A node preset to VDD in power-down is let go when PD falls, and a 5 nA sink ramps it down
+over 2 pF, so that a boost lasts about 0.8 ms into the wake-up (see "Boost node below VSS
+at power-down entry" for why it is preset). In the boost cav_bias adds 100 nA to IBPED, so
 that each chain carries about 25 nA, and gives the equalisers 41 times their tail; each
 equaliser then finds the working level of its own chain, so the live loops restore GA, GB and
 GC, and every chain node is charged within about 0.3 ms. The equalisers keep twice their
@@ -398,6 +399,12 @@ node's Newton tolerance (0.1 mV on 2 pF) outweighed its charge tolerance. A gate
 0.1 pF (5 x 5 um NMOS) on each node of both Schmitt triggers slows the flip to tens of
 nanoseconds; wake-ups at 0.2, 0.27 and 0.35 ms then ran to their end at typical.
 
+Once the wake-up boost was preset instead of kicked, the power bench stopped the same way
+at typical, at 8.19 ms as the entry trigger began to flip, naming the dark photodiode
+junction: the time step fell from 0.9 us to 2.5e-18 s in one step. The entry trigger's
+three nodes now carry about 0.5 pF each (10 x 10 um), which stretches the flip to about
+0.25 us, and the power bench runs to its end at every corner.
+
 Step with a 4 pF photodiode
 ---------------------------
 With 4 pF at each cathode the 1 to 10 nA step reached 1 % in 1.11 ms at typical and
@@ -553,6 +560,63 @@ crossing, so no case was added as a row. The figures that move most are below.
 The array's leakage into IOUT at the hot crossings (152 to 174 pA) is the same junction
 leakage that misses its own 100 pA budget at fast_hot (see Idle array units); it is 17 pA
 at the input in low gain and is listed in ``signoff/pending``.
+
+Boost node below VSS at power-down entry
+----------------------------------------
+BKC, the node whose ramp times the wake-up boost, was first driven from PDB through the
+2 pF capacitor and held by nothing else. At every entry into power-down the falling PDB
+took it to -3.15 V at typical and -3.42 V at fast_hot, and it stayed below -0.1 V for about
+0.4 ms. XMUA, whose gate is on BKC, then carried 6.45 to 7.02 V across its gate oxide, and
+the drain junction of the ramp sink conducted into the substrate (``wake``, every corner,
+extracted core, rows ``bkc_oxide`` and ``bkc_low``). No bench compared a node with the
+rails until then.
+
+The cause was the detector itself: a capacitor-coupled edge has no floor. BKC is now preset
+to VDD in power-down by a PMOS on PDB and let go at wake-up, the capacitor goes from BKC to
+VSS, and the same sink ramps it down. The devices on BKC may then see the supply but no
+more, and at fast_hot that leaves no margin at all, so every small charge that reaches BKC
+at a PD edge counts. These forms fell short (fast_hot unless named; cav_bias alone in the
+``block_bias`` deck, and ``wake``):
+
+* A preset of 0.3 um by 2 um, with a NOR of BSTB and PD to keep the boost off in
+  power-down. The preset's release charge and the NOR's edge, coupled back through BSTB
+  and XMUB, lifted BKC 5.5 mV above VDD at wake-up; the preset's gate and the clamped GN5
+  pulled it 0.4 mV below VSS at entry (3.6055 V on the oxide).
+* A 10 fF MIM from PD onto BKC, to push it inwards at both edges. PD first moves about
+  4 mV the wrong way as its driver switches, and the capacitor carried that too
+  (3.60003 V).
+* Two 23 fF gate capacitors on PD, a PMOS one inverted only while BKC is high and an NMOS
+  one inverted only while BKC is low, so that each acts at one edge and passes little
+  more than its overlap at the other, with two inverters between BSTB and the NOR. BKC
+  stood 0.16 mV above VDD a few microseconds after the entry. At typical, where it was
+  0.17 mV, reltol at 1e-6 brought it below 2 uV: it was the integration error of a node
+  held through the preset's 44 kOhm, so the preset is now 2 um by 0.5 um, about 1 kOhm.
+* The same with the NOR, or a NAND with PDB in its place: the loops bench found no
+  operating point at any corner (op, then gmin and source stepping), with the starting
+  guesses made again for each form. A boost gated from the timer had failed the same way.
+
+The boost now follows BKC alone through the inverter pair, as before, so it is also on in
+power-down, where the 10 nA and master lines that it switches are clamped. The gates on
+BKC see the supply and no more at every corner. BKC comes 1.5 to 1.9 uV above VDD for
+about a nanosecond as PD starts to fall, before the PMOS capacitor acts (PD itself first
+moves a few mV up), which the six digits of the row read as the supply; the lowest BKC is
+-0.9 uV (``wake``, every corner, extracted core). The boost pulse grew by 0.8 to 1.2 % to
+0.76 to 0.78 ms, and cav_bias draws 3 to 56 pA more in power-down (``block_bias``).
+
+The starting guesses were not made again for this form. Made again they differ from the
+committed ones only in the fourth decimal of a few nodes and in the inner node of the
+capacitor, and the loops bench converges from either set; but from the new set the
+tighter second operating point of the dark bench no longer converged under the planted
+fault core_inputs_swapped (typical, 70 C), so that fault gave no figure, while it does
+from the committed set. That operating point of the faulted circuit turns on such small
+differences, and no figure of the design does.
+
+One sequence is left outside the rows. A power-down entered within about 20 us of a
+wake-up, before the ramp has started, finds BKC still about 25 mV below VDD with the PMOS
+capacitor inverted, and its release lifts BKC about 6 mV above VDD for a few nanoseconds
+until the preset turns on (fast_hot, the ``block_bias`` deck with GS back at 00 1 us after
+the wake-up, run by hand and not kept). No bench drives that sequence, and the stress
+bench does not read BKC.
 
 Model offset from the bench mirrors
 -----------------------------------

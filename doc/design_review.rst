@@ -8,10 +8,10 @@ they could show. A second reading added cases N1 and N2. The first transistor cu
 then measured at every corner, and R13 to R16 are the faults that drove the revision of
 the plan; R17 to R19 came from one fresh reading of the revised plan. R20 to R33 came from
 a review of the built design and a reading of the plan's second revision; the table holds
-those that the design answers so far (R20, R21, R24, R28 and R29). The table keeps each finding,
-its fix in this design, and the run or test that covers it. Runs are named as
-configuration, bench and corner; the figures themselves are in the README and in
-``spec/values.csv`` of the run.
+those that the design answers so far (R20, R21, R24, R28 and R29). N3 came from a bench
+run of the built design. The table keeps each finding, its fix in this design, and the run
+or test that covers it. Runs are named as configuration, bench and corner; the figures
+themselves are in the README and in ``spec/values.csv`` of the run.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ configuration, bench and corner; the figures themselves are in the README and in
        still at 0.15 of its 0.49 V when the hold window ends, and S starts 0.30 V below
        its level, so the wake-up takes over 16 ms and the system bench reads none of
        its rows there.
-     - A pulse at the rising edge of PDB adds 100 nA to IBPED and gives the equalisers
+     - A pulse at the wake-up edge adds 100 nA to IBPED and gives the equalisers
        41 times their tail for about 0.8 ms, so each equaliser finds its own chain's
        level; GA and GB rest at VSS in power-down; S is held at IBLS through the window,
        about 0.18 V above its level at 1 nA (typical).
@@ -247,3 +247,9 @@ configuration, bench and corner; the figures themselves are in the README and in
        judged within 1 % at the end and the time to 1 % is printed as a record; the
        wake-up target stays its own open item.
      - ``stress``; row ``stress_end_error``, record of the time to 1 %.
+   * - N3
+     - serious
+     - Entering power-down kicked BKC 3.4 V below VSS through 2 pF: 7.0 V across XMUA's gate
+       oxide (fast_hot).
+     - BKC is preset to VDD in power-down; gate capacitors on PD keep it within the rails.
+     - ``wake``; rows ``bkc_oxide`` and ``bkc_low``.

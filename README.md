@@ -43,8 +43,8 @@ revision are not built yet; `signoff/pending` lists them.
 
 ## Results
 
-The figures below were made by one CI run (`.ci/run`) of revision 86dd7ff on a clean
-clone, with an empty HOME: it took 21 min 12 s on the 8 cores here (144 CPU-minutes) and
+The figures below were made by one CI run (`.ci/run`) of revision 4d20df2 on a clean
+clone, with an empty HOME: it took 23 min 24 s on the 8 cores here (about 154 CPU-minutes) and
 ended SIGNOFF OPEN for configuration cavlume, with only rows of `signoff/pending` failing,
 and SIGNOFF PASS for configuration core. Only SIGNOFF PASS is signed off. In
 `signoff run signoff/cavlume.toml` the core (cav_core) is simulated on its extraction and
@@ -53,10 +53,10 @@ four figures stand, they are typical / slow_cold / slow_hot / fast_hot.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| dark_residual | within 50 pA, mean +/- 3 sigma | -42.5 to +40.8 pA | dark, typical at 70 C, 30 samples | met |
-| dark_residual_stretch | within 20 pA | -42.5 to +40.8 pA | dark, typical at 70 C, 30 samples | missed (stretch) |
-| cathode_match | within 10 mV, mean +/- 3 sigma | -5.6 to +5.7 mV | dark, typical at 70 C, 30 samples | met |
-| dark_gmin | at most 1 pA | 0.011 pA worst (fast_hot) | dark, every corner at 70 C | met |
+| dark_residual | within 50 pA, mean +/- 3 sigma | -34.4 to +35.2 pA | dark, typical at 70 C, 30 samples | met |
+| dark_residual_stretch | within 20 pA | -34.4 to +35.2 pA | dark, typical at 70 C, 30 samples | missed (stretch) |
+| cathode_match | within 10 mV, mean +/- 3 sigma | -7.3 to +6.1 mV | dark, typical at 70 C, 30 samples | met |
+| dark_gmin | at most 1 pA | 0.0076 pA worst (typical) | dark, every corner at 70 C | met |
 | dark_typical (own row) | within 50 pA | 0.06 pA | dark, typical at 70 C, no mismatch | met |
 | function_typical | within 50 pA | -0.35 pA | system, typical | met |
 | function | within 50 pA | -0.35 / -0.75 / 10.31 / 13.90 pA | system, every corner | met |
@@ -65,21 +65,23 @@ four figures stand, they are typical / slow_cold / slow_hot / fast_hot.
 | settling | at most 1 ms | 0.65 / 0.63 / 0.80 / 0.71 ms | step, every corner | met |
 | phase_margin | at least 50 deg | 60.5 / 63.5 / 63.5 / 57.3 deg | loops, every corner | met |
 | idd_dark | at most 8 uA | 2.63 uA | power, typical | met |
-| idd_off | at most 50 nA | 39.5 nA | power, fast_hot | met |
-| idd_off_light (own row) | at most 50 nA, 1 uA of light | 39.5 nA | power, fast_hot | met |
-| model_agreement | at most 2 % of reading | 0.058 / 0.022 / 0.119 / 0.256 % | model, every corner | met |
+| idd_off | at most 50 nA | 39.6 nA | power, fast_hot | met |
+| idd_off_light (own row) | at most 50 nA, 1 uA of light | 39.6 nA | power, fast_hot | met |
+| model_agreement | at most 2 % of reading | 0.059 / 0.033 / 0.113 / 0.248 % | model, every corner | met |
 | x10_ratio (own row) | 9.8 to 10.2 | 10.00 / 10.00 / 10.00 / 10.01 | model, every corner | met |
-| supply_step | at most 1 % | 2.24 / 2.52 / 2.10 / 1.84 % | supply, every corner | missed (stretch) |
+| supply_step | at most 1 % | 2.23 / 2.52 / 2.10 / 1.84 % | supply, every corner | missed (stretch) |
 | pd_skew (own row) | PD at most 0.1 V in a skewed 01 to 10 change | 0.02 / 0.01 / 0.02 / 0.04 mV | system, every corner | met |
 | function_after_wake (own row) | within 50 pA, 9.4 ms after GS leaves 00 | 2.82 / 2.79 / -0.92 / 1.35 pA | wake, every corner | met |
 | wake_glitch_peak (own row) | IOUT at most 10.5 uA after waking into high gain | 1.003 uA worst | wake, every corner | met |
 | wake_glitch_low (own row) | IOUT at least 0 there | -8.8 / -8.6 / -6.7 / -9.5 nA | wake, every corner | open |
-| wake_glitch_charge (own row) | at most 10 pC above the final value | 1.57 pC worst (slow_hot) | wake, every corner | met |
+| wake_glitch_charge (own row) | at most 10 pC above the final value | 1.56 pC worst (slow_hot) | wake, every corner | met |
 | mode_glitch_peak (own row) | IOUT at most 10.5 uA after a mode change | 1.91 uA worst (typical) | system, every corner | met |
 | mode_glitch_low (own row) | IOUT at least 0 there | -17 / -25 / -11 / +46 pA | system, every corner | open |
 | mode_glitch_charge (own row) | at most 10 pC above the final value | 3.73 pC worst (slow_hot) | system, every corner | met |
-| pd_glitch_peak (own row) | IOUT at most 10.5 uA after GS goes to 00 | 3.57 uA worst (fast_hot) | wake, every corner | met |
-| pd_glitch_low (own row) | IOUT at least 0 there | -0.24 / -0.33 / -0.38 / -0.23 nA | wake, every corner | open |
+| pd_glitch_peak (own row) | IOUT at most 10.5 uA after GS goes to 00 | 3.66 uA worst (fast_hot) | wake, every corner | met |
+| pd_glitch_low (own row) | IOUT at least 0 there | -0.24 / -0.34 / -0.39 / -0.23 nA | wake, every corner | open |
+| bkc_oxide (own row) | at most 3.6 V across the gate oxide of XMUA and XMUB, on BKC | 3.3 / 3.0 / 3.0 / 3.6 V, the supply | wake, every corner | met |
+| bkc_low (own row) | BKC at least -0.3 V | -0.9 uV worst (slow_cold) | wake, every corner | met |
 | stress_end (own row) | the stress run reaches its end | reached | stress, every corner | met |
 | stress_pd (own row) | PD at most 0.1 V outside the windows after 00 | 0.05 mV worst (fast_hot) | stress, every corner | met |
 | stress_end_error (own row) | within 1 % 10 ms after the last change | +0.027 / +0.031 / -0.005 / -0.0001 % | stress, every corner | met |
@@ -91,10 +93,10 @@ IOUT dips a few nanoamperes below zero for a few nanoseconds at the end of the e
 after a wake-up, tens of picoamperes below zero while the x100 line comes down after a
 change into high gain, and a few hundred picoamperes as the shared drain falls after the
 edge into power-down. The peak and charge rows hold at every edge. The dark residual's
-spread grew from -34.8 / +29.4 pA (CI run of 7a0f467) to -42.5 / +40.8 pA since the entry
-delay and the array's power-down changes were built; we have not traced how much of that
-is the 30 samples drawn anew for the longer device list. The power-down current grew from
-2.8 nA to 39.5 nA at fast_hot: with the array rail held up in power-down, the open
+spread was -34.8 / +29.4 pA in the CI run of 7a0f467, -42.5 / +40.8 pA in that of 86dd7ff
+and is -34.4 / +35.2 pA now; the 30 samples are drawn anew whenever the device list grows,
+and we have not traced how much of each change is sampling. The power-down current grew from
+2.8 nA to 39.6 nA at fast_hot: with the array rail held up in power-down, the open
 header's leakage runs through the idle units into the shared drain's clamp (design notes,
 "Gap at a change into high gain").
 
@@ -109,17 +111,17 @@ Recorded figures (not locked), from the same run unless named:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| wake from power-down to 1 %, ms (wake; target 5) | 6.29 | 6.34 | 5.09 | 5.15 |
+| wake from power-down to 1 %, ms (wake; target 5) | 6.29 | 6.34 | 5.10 | 5.15 |
 | slowest mode change to 1 %, ms (system) | 1.58 | 1.48 | 1.77 | 1.74 |
-| last change of the stress sequence to 1 %, ms (stress) | 5.06 | 5.18 | 3.73 | 3.56 |
-| dark to light, ms (relight, `signoff sim` of 86dd7ff) | 5.47 | 5.23 | 6.58 | 5.92 |
+| last change of the stress sequence to 1 %, ms (stress) | 5.07 | 5.19 | 3.73 | 3.57 |
+| dark to light, ms (relight, `signoff sim` of 9f9b171) | 5.47 | 5.23 | 6.58 | 5.92 |
 | lowest cathode voltage, V (wake) | -0.011 | -0.013 | -0.009 | -0.008 |
 | fall 10 nA to 1 nA, ms (step) | 3.39 | 3.23 | 4.51 | 3.90 |
 | release from 2 uA, ms (step) | 5.08 | 4.56 | 2.89 | 5.77 |
 | cathode dip of the 1 to 10 nA step with 4 pF, mV (step_range) | 52.8 | 49.1 | 50.8 | 50.6 |
 | output shift for a 10 % IBIAS step, peak, % (supply) | 3.98 | 4.33 | 3.99 | 3.58 |
 | eq A distance from its floor at 1 uA / ceiling at the least current, mV (loops) | 296 / 631 | 209 / 847 | 262 / 599 | 388 / 410 |
-| least low-frequency loop gain (loops) | 4062 | 3973 | 3995 | 1581 |
+| least low-frequency loop gain (loops) | 4062 | 3973 | 3995 | 1579 |
 | array leakage into IOUT, low / high gain, no signal, pA (block_out, `signoff sim` of 86dd7ff, budget 100) | 1.2 / 3.9 | 0.05 / 1.3 | 123 / 114 | 155 / 139 |
 | array full-scale compliance in low gain, V (block_out, `signoff sim` of 86dd7ff) | 2.26 | 1.89 | 1.91 | 2.64 |
 
@@ -133,12 +135,12 @@ also its CPU time; the stress bench is the longest.
 
 | Bench | s | Bench | s |
 |---|---|---|---|
-| stress | 2277 | dark | 714 |
-| loops_range | 1122 | system | 680 |
-| loops | 829 | step | 569 |
-| wake | 765 | power | 409 |
-| supply | 398 | transfer | 295 |
-| model | 244 | step_range | 162 |
+| stress | 2435 | dark | 671 |
+| loops_range | 1279 | system | 664 |
+| loops | 802 | step | 539 |
+| wake | 737 | power | 381 |
+| supply | 376 | transfer | 272 |
+| model | 222 | step_range | 166 |
 
 The
 block benches (`block_path`, `block_ota`, `block_eq`, `block_bias`, `block_out`,

@@ -103,6 +103,9 @@ The two pins are decoded without a clock. Power-down waits about 10 us for a 00 
 persist, so a change between two gain modes with its bits a few microseconds apart does not
 power the IP down (the system bench changes 01 to 10 with the bits 1 us apart, and PD stays
 under 2 mV: CI run, extracted core). Leaving 00 starts the wake-up at once.
+Hold GS at 00 while VDD comes up, and leave 00 once it is up. The wake-up boost is made
+only when PD falls. A power-up straight into a gain mode gets none, so its output takes far
+longer than a wake-up to come within 1 %.
 
 Operating conditions
 --------------------

@@ -9,9 +9,10 @@ then measured at every corner, and R13 to R16 are the faults that drove the revi
 the plan; R17 to R19 came from one fresh reading of the revised plan. R20 to R33 came from
 a review of the built design and a reading of the plan's second revision; the table holds
 those that the design answers so far (R20, R21, R24, R28 and R29). N3 came from a bench
-run of the built design. The table keeps each finding, its fix in this design, and the run
-or test that covers it. Runs are named as configuration, bench and corner; the figures
-themselves are in the README and in ``spec/values.csv`` of the run.
+run of the built design, N4 from a one-off power-up run of it. The table keeps each
+finding, its fix in this design, and the run or test that covers it. Runs are named as
+configuration, bench and corner; the figures themselves are in the README and in
+``spec/values.csv`` of the run.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +254,9 @@ themselves are in the README and in ``spec/values.csv`` of the run.
        oxide (fast_hot).
      - BKC is preset to VDD in power-down; gate capacitors on PD keep it within the rails.
      - ``wake``; rows ``bkc_oxide`` and ``bkc_low``.
+   * - N4
+     - minor
+     - Power-up with GS at a gain code never presets BKC, so no boost: within 1 % 24 ms
+       after the ramp (one-off run, slow_cold).
+     - Hold GS at 00 while VDD comes up.
+     - None; benches power up at 00.

@@ -38,7 +38,7 @@ revision are not built yet; `signoff/pending` lists them.
 | KL, KD | inout | light and dark photodiode cathodes, anodes on VSS |
 | VREF | input | 1.0 V cathode reference, gate load only |
 | IBIAS | input | 1 uA bias sunk by the IP; the input opens in power-down |
-| GS2, GS1 | input | mode: 00 off, 01 high (x1000), 10 medium (x100), 11 low (x10) |
+| GS2, GS1 | input | mode: 00 off, 01 high (x1000), 10 medium (x100), 11 low (x10); hold 00 while VDD comes up |
 | IOUT | output | sources 0 to 10 uA into 100 kOhm |
 
 ## Results
